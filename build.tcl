@@ -1,0 +1,34 @@
+# Builds every cell of the kit that Magic has loaded: run as
+#   magic -dnull -noconsole -rcfile <kit magicrc> build.tcl
+
+set root [file dirname [file normalize [info script]]]
+lappend auto_path [file join $root lib]
+package require pip
+set pip::out [file join $root build]
+
+proc build_all {} {
+    pip::kit
+
+    # PRIMITIVE GRID
+    foreach units {1 4 12} {
+        pip::switch_array_cell -units $units -w 3 -l 0.15 -dummies 2 -name pip_switch_array_u$units
+    }
+    foreach type {p n} {
+        pip::guard_ring_cell -type $type
+    }
+    foreach ohms {50 1000} {
+        pip::res_array_cell -ohms $ohms -name pip_res_array_r$ohms
+    }
+
+    # MIXER CORE
+    foreach size $pip::sizes {
+        pip::mixcore_cell -size $size
+    }
+}
+
+if {[catch build_all message]} {
+    puts stderr "build.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,107 @@
+# SKY130 adapter: generator names, Magic layer names and the rule values that pip draws to.
+
+namespace eval ::pip::k {
+    variable rule
+    variable layers
+    variable device
+
+    array set layers {
+        li li  m1 metal1  m2 metal2  m3 metal3  m4 metal4  m5 metal5
+        mcon mcon  via1 via1  via2 via2  via3 via3  via4 via4
+        poly poly  polycont polycont
+        ptap psd  ptapcont psc  ntap nsd  ntapcont nsc  nwell nwell
+    }
+
+    array set device {
+        nfet      sky130_fd_pr__nfet_01v8
+        pfet      sky130_fd_pr__pfet_01v8
+        res       sky130_fd_pr__res_high_po_5p73
+        mim       sky130_fd_pr__cap_mim_m3_1
+    }
+
+    array set rule {
+        grid            0.005
+        nfet_wmin       0.42
+        nfet_lmin       0.15
+        switch_wmin     1.0
+        li_w            0.17
+        li_s            0.17
+        m1_w            0.14
+        m1_s            0.14
+        m2_w            0.14
+        m2_s            0.14
+        m3_w            0.30
+        m3_s            0.30
+        m4_w            0.30
+        m4_s            0.30
+        mcon            0.17
+        via1            0.26
+        via2            0.28
+        via3            0.32
+        poly_s          0.21
+        ring_w          0.29
+        ring_gap        0.60
+        nwell_enc       0.18
+        nwell_w         0.84
+    }
+}
+
+proc ::pip::k::layer {name} {
+    variable layers
+    if {![info exists layers($name)]} {
+        error "pip: sky130 has no layer '$name'"
+    }
+    return $layers($name)
+}
+
+proc ::pip::k::generator {name} {
+    variable device
+    return sky130::$device($name)
+}
+
+proc ::pip::k::model {name} {
+    variable device
+    return $device($name)
+}
+
+# Ring on the centre line x1 y1 x2 y2: tap diffusion, its contacts, li, mcon and metal 1.
+# Contacts stop 0.3 um short of each corner, as the kit's own guard rings do.
+proc ::pip::k::ring_draw {type x1 y1 x2 y2} {
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$type eq "p" ? "psc" : "nsc"}]
+    set half 0.085
+    set m1half 0.115
+    set inset 0.30
+    magic::tech unlock *
+    set sides [list \
+        [list $x1 $y1 $x2 $y1 h] [list $x1 $y2 $x2 $y2 h] \
+        [list $x1 $y1 $x1 $y2 v] [list $x2 $y1 $x2 $y2 v]]
+    foreach side $sides {
+        lassign $side a b c d dir
+        if {$dir eq "h"} {
+            ::pip::paint li [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+            ::pip::box [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+            magic::paint $diff
+            ::pip::box [expr {$a + $inset}] [expr {$b - $half}] [expr {$c - $inset}] [expr {$d + $half}]
+            magic::paint $cont
+            magic::paint mcon
+            ::pip::paint m1 [expr {$a - $m1half}] [expr {$b - $m1half}] [expr {$c + $m1half}] [expr {$d + $m1half}]
+        } else {
+            ::pip::paint li [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+            ::pip::box [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+            magic::paint $diff
+            ::pip::box [expr {$a - $half}] [expr {$b + $inset}] [expr {$c + $half}] [expr {$d - $inset}]
+            magic::paint $cont
+            magic::paint mcon
+            ::pip::paint m1 [expr {$a - $m1half}] [expr {$b - $m1half}] [expr {$c + $m1half}] [expr {$d + $m1half}]
+        }
+    }
+    if {$type eq "n"} {
+        set well [expr {[::pip::rule nwell_w] / 2.0}]
+        foreach side $sides {
+            lassign $side a b c d
+            ::pip::paint nwell [expr {$a - $well}] [expr {$b - $well}] [expr {$c + $well}] [expr {$d + $well}]
+        }
+    }
+    magic::tech revert
+}

@@ -1,0 +1,150 @@
+# Mixer core: eight switches from RF to BB0..BB7, a MIM capacitor from each BB node to VSS,
+# and Rp from RF to VSS. Ports RF LO0..LO7 BB0..BB7 VSS.
+
+namespace eval pip {
+    variable sizes {1 5}
+}
+
+proc pip::mixcore_params {size} {
+    return [dict create units $size w 3.0 l 0.15 dummies 2 cap_w 30.0 cap_l 30.0 cap_units 3 rp 54]
+}
+
+proc pip::mixcore_ports {} {
+    set ports RF
+    for {set k 0} {$k < 8} {incr k} {lappend ports LO$k}
+    for {set k 0} {$k < 8} {incr k} {lappend ports BB$k}
+    lappend ports VSS
+    return $ports
+}
+
+# Via stack between two metals, centred on (x, y), with each metal grown round it.
+proc pip::via_stack {from to x y} {
+    set order {m1 m2 m3 m4 m5}
+    set cuts {via1 via2 via3 via4}
+    set size {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set i $first} {$i < $last} {incr i} {
+        set cut [lindex $cuts $i]
+        set half [expr {max(0.2, [dict get $size $cut] / 2.0)}]
+        paint [lindex $order $i] [expr {$x - $half - 0.06}] [expr {$y - $half - 0.06}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.06}]
+        paint [lindex $order [expr {$i + 1}]] [expr {$x - $half - 0.06}] [expr {$y - $half - 0.06}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.06}]
+        paint $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc pip::mixcore {args} {
+    set opts [getargs pip::mixcore {size 1 name ""} $args]
+    dict with opts {}
+    need_int pip::mixcore size $size 1
+    kit
+    if {$name eq ""} {set name mixcore_s$size}
+    set params [mixcore_params $size]
+
+    # PARTS
+    set switch [switch_array -units $size -w [dict get $params w] -l [dict get $params l] \
+                    -dummies [dict get $params dummies] -name ${name}_switch]
+    set cap [generate [k::generator mim] w [dict get $params cap_w] l [dict get $params cap_l] \
+                 nx 1 ny [dict get $params cap_units] bconnect 1 tconnect 1]
+    set capshapes [rects $cap]
+    lassign [extent [dict remove $capshapes checkpaint]] cx1 cy1 cx2 cy2
+    set m4 [dict get $capshapes metal4]
+    set stubs [lsort -real -index 0 [lmap r $m4 {if {[lindex $r 3] > $cy2 - 0.01 && [lindex $r 2] - [lindex $r 0] < 1.0} {set r} else continue}]]
+    lassign [lindex $stubs 0] tx1 ty1 tx2 ty2
+    set strips [lmap r $m4 {if {[lindex $r 0] > $cx2 - 1.0 && [lindex $r 2] > $cx2 - 0.01} {set r} else continue}]
+    lassign [extent [dict create m4 $strips]] px1 py1 px2 py2
+
+    # FLOORPLAN
+    set pitch [expr {ceil($cx2 - $cx1 + 2.2)}]
+    lassign [dict get $switch ring] rx1 ry1 rx2 ry2
+    set switch_y [expr {$cy2 + 4.0 - $ry1}]
+    set rf_y [expr {$switch_y + $ry2 + 2.0}]
+    set lo_top [expr {$rf_y + 3.0}]
+    set vss_y [expr {$cy1 - 3.0}]
+
+    new_cell $name
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {$k * $pitch}]
+        place $cap cap$k $x 0
+        place ${name}_switch switch$k $x $switch_y
+
+        # BB: B strap up to metal 4, then down onto the top-plate stub
+        lassign [dict get $switch straps B] bx1 bx2 by1 by2
+        set bx [expr {$x + ($bx1 + $bx2) / 2.0}]
+        set by [expr {$switch_y + ($by1 + $by2) / 2.0}]
+        via_stack m2 m4 $bx $by
+        set stub [expr {$x + ($tx1 + $tx2) / 2.0}]
+        set jog [expr {$cy2 + 1.5}]
+        paint m4 [expr {$bx - 0.3}] $jog [expr {$bx + 0.3}] $by
+        paint m4 [expr {min($stub, $bx) - 0.3}] [expr {$jog - 0.3}] [expr {max($stub, $bx) + 0.3}] [expr {$jog + 0.3}]
+        paint m4 [expr {$x + $tx1}] [expr {$ty1}] [expr {$x + $tx2}] $jog
+        label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {10 + $k}]
+
+        # RF: A strap up to the RF bus
+        lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
+        set ax [expr {$x + ($ax1 + $ax2) / 2.0}]
+        set ay [expr {$switch_y + ($ay1 + $ay2) / 2.0}]
+        via_stack m2 m3 $ax $ay
+        paint m3 [expr {$ax - 0.3}] $ay [expr {$ax + 0.3}] $rf_y
+
+        # LO: gate bar up to the top edge on metal 2
+        lassign [dict get $switch gate] gx1 gy1 gx2 gy2
+        set gx [expr {$x + ($gx1 + $gx2) / 2.0}]
+        set gy [expr {$switch_y + ($gy1 + $gy2) / 2.0}]
+        via_stack m1 m2 $gx $gy
+        paint m2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] $lo_top
+        label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {2 + $k}]
+
+        # VSS: ring corner over to the bottom-plate strip of metal 4
+        set vx [expr {$x + $rx2 - 0.3}]
+        set vy [expr {$switch_y + $ry1}]
+        set strip [expr {$x + ($px1 + $px2) / 2.0}]
+        set vjog [expr {$cy2 + 3.0}]
+        via_stack m1 m4 $vx $vy
+        paint m4 [expr {$vx - 0.3}] $vjog [expr {$vx + 0.3}] $vy
+        paint m4 [expr {$vx - 0.3}] [expr {$vjog - 0.3}] [expr {$strip + 0.26}] [expr {$vjog + 0.3}]
+        paint m4 [expr {$x + $px1}] $py2 [expr {$x + $px2}] $vjog
+        paint m4 [expr {$x + $px1}] $vss_y [expr {$x + $px2}] $py1
+    }
+
+    # RP: left of the first capacitor, P up to the RF bus, N and the ring down to the VSS bus
+    set rp [res_array -ohms [dict get $params rp] -name ${name}_rp]
+    load_cell $name
+    lassign [dict get $rp outline] ox1 oy1 ox2 oy2
+    set rpx [grid [expr {$cx1 - 3.0 - $ox2}]]
+    set rpy [grid [expr {$rf_y - 2.0 - $oy2}]]
+    place ${name}_rp rp $rpx $rpy
+    lassign [dict get $rp terminals P] px1 py1 px2 py2
+    set tx [expr {$rpx + ($px1 + $px2) / 2.0}]
+    set ty [expr {$rpy + ($py1 + $py2) / 2.0}]
+    via_stack m2 m3 $tx $ty
+    paint m3 [expr {$tx - 0.3}] $ty [expr {$tx + 0.3}] $rf_y
+    lassign [dict get $rp terminals N] nx1 ny1 nx2 ny2
+    set tx [expr {$rpx + ($nx1 + $nx2) / 2.0}]
+    set ty [expr {$rpy + ($ny1 + $ny2) / 2.0}]
+    via_stack m2 m4 $tx $ty
+    paint m4 [expr {$tx - 0.3}] $vss_y [expr {$tx + 0.3}] $ty
+    lassign [dict get $rp ring] gx1 gy1 gx2 gy2
+    set tx [expr {$rpx + $gx1}]
+    set ty [expr {$rpy + $gy1}]
+    via_stack m1 m4 $tx $ty
+    paint m4 [expr {$tx - 0.3}] $vss_y [expr {$tx + 0.3}] $ty
+
+    # BUSES
+    set left [expr {$rpx + $ox1 - 1.0}]
+    set right [expr {7 * $pitch + $cx2 + 1.0}]
+    paint m3 $left [expr {$rf_y - 0.5}] $right [expr {$rf_y + 0.5}]
+    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] 1
+    paint m4 $left [expr {$vss_y - 1.0}] $right [expr {$vss_y + 1.0}]
+    label VSS m4 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] 18
+
+    dict set opts name $name
+    dict set opts params $params
+    return $opts
+}
+
+proc pip::mixcore_cell {args} {
+    set info [mixcore {*}$args]
+    write_views [dict get $info name]
+    return $info
+}

@@ -1,0 +1,248 @@
+# Layout primitives of pipmixcells, drawn in Magic with the kit's device generators.
+
+package provide pip 0.1
+
+namespace eval pip {
+    variable dir [file dirname [file normalize [info script]]]
+    variable kit ""
+    variable out build
+    namespace export switch_array guard_ring res_array mim_array mixcore
+}
+
+# KIT CHOICE
+
+proc pip::kit_of_tech {tech} {
+    switch -glob -- $tech {
+        sky130*       {return sky130}
+        sg13g2 -
+        ihp-sg13g2*   {return ihp}
+    }
+    error "pip: unknown kit '$tech' (known: sky130A, sg13g2)"
+}
+
+proc pip::use_kit {name} {
+    variable dir
+    variable kit
+    if {$name ni {sky130 ihp}} {
+        error "pip: unknown kit '$name' (known: sky130, ihp)"
+    }
+    namespace eval ::pip::k {}
+    source [file join $dir kit_$name.tcl]
+    set kit $name
+    return $name
+}
+
+proc pip::kit {} {
+    variable kit
+    if {$kit eq ""} {
+        if {[catch {magic::tech name} tech]} {
+            error "pip: no kit chosen and no Magic technology loaded"
+        }
+        use_kit [kit_of_tech $tech]
+    }
+    return $kit
+}
+
+proc pip::rule {name} {
+    kit
+    if {![info exists ::pip::k::rule($name)]} {
+        error "pip: kit $::pip::kit has no rule '$name'"
+    }
+    return $::pip::k::rule($name)
+}
+
+# ARGUMENTS
+
+# Reads -name value pairs against a dict of defaults. Every value must be a number
+# unless its default is a word.
+proc pip::getargs {proc defaults argv} {
+    if {[llength $argv] % 2} {
+        error "$proc: options come in -name value pairs, got '$argv'"
+    }
+    set result $defaults
+    foreach {key value} $argv {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            error "$proc: unknown option '$key' (known: -[join [dict keys $defaults] { -}])"
+        }
+        set default [dict get $defaults $name]
+        if {[string is double -strict $default] && ![string is double -strict $value]} {
+            error "$proc: -$name must be a number, got '$value'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc pip::need_int {proc name value min} {
+    if {![string is integer -strict $value] || $value < $min} {
+        error "$proc: -$name must be a whole number of at least $min, got '$value'"
+    }
+}
+
+proc pip::need_min {proc name value min what} {
+    if {$value < $min - 1e-9} {
+        error "$proc: -$name $value is below $what $min"
+    }
+}
+
+# Rounds a length in um to the kit's manufacturing grid.
+proc pip::grid {value} {
+    set step [rule grid]
+    return [format %.3f [expr {round($value / $step) * $step}]]
+}
+
+# NETLISTS
+
+# Writes one subcircuit. Devices are lists: name, nets, model, and a dict of parameters.
+proc pip::spice_text {name ports devices} {
+    set lines [list "* $name, written by pip from the parameters that drew its layout" \
+                   ".subckt $name [join $ports]"]
+    foreach device $devices {
+        lassign $device instance nets model params
+        set line "$instance [join $nets] $model"
+        dict for {key value} $params {append line " $key=$value"}
+        lappend lines $line
+    }
+    lappend lines ".ends $name" ""
+    return [join $lines \n]
+}
+
+proc pip::spice_write {file name ports devices} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel [spice_text $name $ports $devices]
+    close $channel
+    return $file
+}
+
+proc pip::outdir {} {
+    variable out
+    return [file join $out [kit]]
+}
+
+# DRAWING IN MAGIC
+
+proc pip::um {value} {
+    return "[format %.4f $value]um"
+}
+
+proc pip::box {x1 y1 x2 y2} {
+    magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc pip::paint {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    magic::paint [k::layer $layer]
+}
+
+proc pip::label {text layer x1 y1 x2 y2 {port ""}} {
+    box $x1 $y1 $x2 $y2
+    magic::label $text c [k::layer $layer]
+    if {$port ne ""} {
+        magic::select area label
+        magic::port make $port
+        magic::select clear
+    }
+}
+
+# Starts a new, empty top cell and makes it the edit cell.
+proc pip::new_cell {name} {
+    magic::load $name -silent
+    magic::select top cell
+    magic::select area
+    magic::delete
+    magic::select clear
+    magic::property FIXED_BBOX {}
+    return $name
+}
+
+# Makes an existing cell the edit cell again.
+proc pip::load_cell {name} {
+    magic::load $name
+}
+
+# Places an instance of a cell with its origin at (x, y).
+proc pip::place {cell instance x y {orient ""}} {
+    magic::box values [um $x] [um $y] [um $x] [um $y]
+    set inst [magic::getcell $cell child 0 0 parent [um $x] [um $y]]
+    if {$orient ne ""} {
+        magic::select cell $inst
+        magic::orient $orient
+        magic::select clear
+    }
+    magic::select cell $inst
+    magic::identify $instance
+    magic::select clear
+    return $instance
+}
+
+# Lower left corner of a placed instance in um.
+proc pip::inst_box {instance} {
+    magic::select cell $instance
+    set values [magic::box values]
+    magic::select clear
+    set scale [magic::cif scale out]
+    lmap value $values {expr {$value * $scale}}
+}
+
+# Calls a kit generator and returns the new cell's name.
+proc pip::generate {device args} {
+    return [magic::gencell_makecell $device {*}$args]
+}
+
+# Rectangles of a cell, by layer, in um, read back from its saved file.
+proc pip::rects {cell} {
+    set folder [file join [outdir] mag]
+    file mkdir $folder
+    set here [magic::cellname list self]
+    magic::cellname filepath $cell $folder
+    magic::load $cell
+    magic::save
+    magic::load $here
+    set scale [magic::cif scale out]
+    set channel [open [file join $folder $cell.mag]]
+    set layer ""
+    set result [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend result $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                                            [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $channel
+    return $result
+}
+
+# Bounding box of all drawn rectangles of a cell in um, outside the checkpaint.
+proc pip::extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer list} $rects {
+        if {$layer eq "checkpaint"} continue
+        foreach r $list {
+            set x1 [expr {min($x1, [lindex $r 0])}]
+            set y1 [expr {min($y1, [lindex $r 1])}]
+            set x2 [expr {max($x2, [lindex $r 2])}]
+            set y2 [expr {max($y2, [lindex $r 3])}]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Writes the layout (GDS and .mag) and the LEF abstract of the edit cell.
+proc pip::write_views {name} {
+    set folder [outdir]
+    file mkdir [file join $folder gds] [file join $folder lef] [file join $folder mag]
+    magic::select top cell
+    magic::cellname filepath $name [file join $folder mag]
+    magic::save
+    magic::gds write [file join $folder gds $name.gds]
+    magic::lef write [file join $folder lef $name.lef] -hide
+}
+
+foreach part {guard_ring switch_array res_array mim_array mixcore} {
+    set path [file join $pip::dir $part.tcl]
+    if {[file exists $path]} {source $path}
+}
+unset -nocomplain part path
