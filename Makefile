@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 KIT ?= sky130
 SIZE ?= max
+SHELL = /bin/bash
 MAGIC = magic -dnull -noconsole
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LARGEST_max = mixcore_s5
@@ -23,11 +24,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# The test summary is printed again last, so that it closes the output.
 check: all
-	tclsh tests/all.tcl; tests=$$?; \
-	signoff run signoff/frontend_sky130.toml; verdict=$$?; \
-	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 && test $$verdict -eq 0
+	@mkdir -p build
+	@tclsh tests/all.tcl 2>&1 | tee build/tests.out; echo $${PIPESTATUS[0]} > build/tests.rc
+	@signoff run signoff/frontend_sky130.toml; echo $$? > build/signoff.rc
+	@$(MAKE) --no-print-directory pending
+	@echo "tests: $$(grep -E '^[0-9]+ passed, [0-9]+ failed' build/tests.out | tail -n 1)"
+	@test "$$(cat build/tests.rc)" -eq 0 && test "$$(cat build/signoff.rc)" -eq 0
 
 clean:
 	rm -rf build

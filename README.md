@@ -1,0 +1,47 @@
+# pipmixcells
+
+pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and the receiver front end that is built from them: an 8-phase, power-scalable, mixer-first harmonic-rejection front end after "Scalable RF Receivers for Large Antenna Arrays", chapters 3 and 4. SKY130 (nfet_01v8, pfet_01v8, 1.8 V) is drawn today. SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V) has its adapter stub and will follow.
+
+## On a fresh machine
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout, netlist and LEF view into `build/` |
+| `make check` | what CI runs: builds, runs the own tests, runs `signoff run signoff/frontend_sky130.toml` and prints `signoff/pending` |
+
+`.ci/run` installs the Debian packages it needs (tcl, tcllib, make) and then calls `make check`.
+
+## Tools the project needs
+
+These are on the chip machine image and are not installed by the project:
+
+- Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`)
+- ngspice 45, for the benches
+- `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `lib/pip/` | the package `pip`, one file per primitive, and the kit adapters `kit_sky130.tcl` and `kit_ihp.tcl` |
+| `build.tcl` | builds every cell of the kit that Magic has loaded |
+| `cells/` | hand-written SPICE schematics of the front-end cells |
+| `benches/` | ngspice decks; `benches/probes/` holds short studies behind the design notes |
+| `signoff/` | the configuration per kit, the locked limits and the pending list |
+| `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` and `tests/faults/` |
+| `doc/` | design notes |
+
+## Primitives
+
+Every primitive draws with the kit's own Magic device generators and writes its SPICE subcircuit beside its layout, under `build/<kit>/`.
+
+| Procedure | Draws | Ports |
+|---|---|---|
+| `pip::switch_array -units -w -l -dummies` | one nfet of interdigitated fingers with shorted dummy fingers at both ends, in a p guard ring | A B G VSS |
+| `pip::res_array -ohms` | equal p+ poly segments in parallel or in series, in a p guard ring | P N VSS |
+| `pip::guard_ring -type p\|n` | a closed tap ring (p: substrate, VSS; n: well, VDD) round a box | |
+| `pip::mixcore -size N` | the mixer core: eight switches, BB capacitors and Rp | RF LO0..LO7 BB0..BB7 VSS |
+
+The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies), `pip_res_array_r50` and `_r1000`, `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`), and the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`.
+
+`make signoff KIT=sky130 SIZE=min` runs the sign-off with the largest-size rows held by the smallest size, for a quick look; CI runs the default, `SIZE=max`.
