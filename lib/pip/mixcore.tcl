@@ -33,6 +33,12 @@ proc pip::via_stack {from to x y} {
     }
 }
 
+# Via stack at (x, y), then a vertical run on the upper metal to y = end.
+proc pip::riser {from to x y end {half 0.3}} {
+    via_stack $from $to $x $y
+    paint $to [expr {$x - $half}] [expr {min($y, $end)}] [expr {$x + $half}] [expr {max($y, $end)}]
+}
+
 proc pip::mixcore {args} {
     set opts [getargs pip::mixcore {size 1 name ""} $args]
     dict with opts {}
@@ -72,10 +78,9 @@ proc pip::mixcore {args} {
         lassign [dict get $switch straps B] bx1 bx2 by1 by2
         set bx [expr {$x + ($bx1 + $bx2) / 2.0}]
         set by [expr {$switch_y + ($by1 + $by2) / 2.0}]
-        via_stack m2 m4 $bx $by
         set stub [expr {$x + ($tx1 + $tx2) / 2.0}]
         set jog [expr {$cy2 + 1.5}]
-        paint m4 [expr {$bx - 0.3}] $jog [expr {$bx + 0.3}] $by
+        riser m2 m4 $bx $by $jog
         paint m4 [expr {min($stub, $bx) - 0.3}] [expr {$jog - 0.3}] [expr {max($stub, $bx) + 0.3}] [expr {$jog + 0.3}]
         paint m4 [expr {$x + $tx1}] [expr {$ty1}] [expr {$x + $tx2}] $jog
         label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {10 + $k}]
@@ -84,15 +89,13 @@ proc pip::mixcore {args} {
         lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
         set ax [expr {$x + ($ax1 + $ax2) / 2.0}]
         set ay [expr {$switch_y + ($ay1 + $ay2) / 2.0}]
-        via_stack m2 m3 $ax $ay
-        paint m3 [expr {$ax - 0.3}] $ay [expr {$ax + 0.3}] $rf_y
+        riser m2 m3 $ax $ay $rf_y
 
         # LO: gate bar up to the top edge on metal 2
         lassign [dict get $switch gate] gx1 gy1 gx2 gy2
         set gx [expr {$x + ($gx1 + $gx2) / 2.0}]
         set gy [expr {$switch_y + ($gy1 + $gy2) / 2.0}]
-        via_stack m1 m2 $gx $gy
-        paint m2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] $lo_top
+        riser m1 m2 $gx $gy $lo_top 0.2
         label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {2 + $k}]
 
         # VSS: ring corner over to the bottom-plate strip of metal 4
@@ -100,8 +103,7 @@ proc pip::mixcore {args} {
         set vy [expr {$switch_y + $ry1}]
         set strip [expr {$x + ($px1 + $px2) / 2.0}]
         set vjog [expr {$cy2 + 3.0}]
-        via_stack m1 m4 $vx $vy
-        paint m4 [expr {$vx - 0.3}] $vjog [expr {$vx + 0.3}] $vy
+        riser m1 m4 $vx $vy $vjog
         paint m4 [expr {$vx - 0.3}] [expr {$vjog - 0.3}] [expr {$strip + 0.26}] [expr {$vjog + 0.3}]
         paint m4 [expr {$x + $px1}] $py2 [expr {$x + $px2}] $vjog
         paint m4 [expr {$x + $px1}] $vss_y [expr {$x + $px2}] $py1
@@ -117,18 +119,15 @@ proc pip::mixcore {args} {
     lassign [dict get $rp terminals P] px1 py1 px2 py2
     set tx [expr {$rpx + ($px1 + $px2) / 2.0}]
     set ty [expr {$rpy + ($py1 + $py2) / 2.0}]
-    via_stack m2 m3 $tx $ty
-    paint m3 [expr {$tx - 0.3}] $ty [expr {$tx + 0.3}] $rf_y
+    riser m2 m3 $tx $ty $rf_y
     lassign [dict get $rp terminals N] nx1 ny1 nx2 ny2
     set tx [expr {$rpx + ($nx1 + $nx2) / 2.0}]
     set ty [expr {$rpy + ($ny1 + $ny2) / 2.0}]
-    via_stack m2 m4 $tx $ty
-    paint m4 [expr {$tx - 0.3}] $vss_y [expr {$tx + 0.3}] $ty
+    riser m2 m4 $tx $ty $vss_y
     lassign [dict get $rp ring] gx1 gy1 gx2 gy2
     set tx [expr {$rpx + $gx1}]
     set ty [expr {$rpy + $gy1}]
-    via_stack m1 m4 $tx $ty
-    paint m4 [expr {$tx - 0.3}] $vss_y [expr {$tx + 0.3}] $ty
+    riser m1 m4 $tx $ty $vss_y
 
     # BUSES
     set left [expr {$rpx + $ox1 - 1.0}]

@@ -30,6 +30,31 @@ proc pip::switch_array_devices {units w l dummies} {
     return $devices
 }
 
+# Poly bar that joins fingers from..to-1 across the band from near to far beyond the
+# diffusion edge, with a poly contact and li along it. Returns the contact strip.
+proc pip::gate_bar {fingers from to edge near far} {
+    set sign [expr {$far > $near ? 1 : -1}]
+    set x1 1e9
+    set x2 -1e9
+    for {set f $from} {$f < $to} {incr f} {
+        lassign [lindex $fingers $f] fx1 fy1 fx2 fy2
+        paint poly $fx1 [expr {min($edge, $near)}] $fx2 [expr {max($edge, $near)}]
+        set x1 [expr {min($x1, $fx1)}]
+        set x2 [expr {max($x2, $fx2)}]
+    }
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set x1 [expr {min($x1, $centre - 0.165)}]
+    set x2 [expr {max($x2, $centre + 0.165)}]
+    paint poly $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
+    set c1 [expr {$near + $sign * 0.08}]
+    set c2 [expr {$c1 + $sign * 0.17}]
+    set cy1 [expr {min($c1, $c2)}]
+    set cy2 [expr {max($c1, $c2)}]
+    paint polycont [expr {$x1 + 0.08}] $cy1 [expr {$x2 - 0.08}] $cy2
+    paint li $x1 $cy1 $x2 $cy2
+    return [list $x1 $cy1 $x2 $cy2]
+}
+
 proc pip::switch_array {args} {
     set opts [getargs pip::switch_array {units 1 w 3.0 l 0.15 dummies 2 name ""} $args]
     kit
@@ -47,68 +72,30 @@ proc pip::switch_array {args} {
     set pads [dict get $shapes polycont]
     set half [expr {$w / 2.0}]
     set padtop [expr {$half + 0.44}]
-    set cont 0.17
 
     new_cell $name
     place $device dev 0 0
 
     # active gates: poly up to a bar above the top pad row, contacted along its length
     set barlow [expr {$padtop + [rule poly_s]}]
-    set barhigh [expr {$barlow + 0.33}]
-    set ax1 1e9; set ax2 -1e9
-    for {set f $dummies} {$f < $dummies + $units} {incr f} {
-        lassign [lindex $fingers $f] fx1 fy1 fx2 fy2
-        paint poly $fx1 $half $fx2 $barlow
-        set ax1 [expr {min($ax1, $fx1)}]
-        set ax2 [expr {max($ax2, $fx2)}]
-    }
+    lassign [gate_bar $fingers $dummies [expr {$dummies + $units}] $half $barlow [expr {$barlow + 0.33}]] \
+        ax1 cy1 ax2 cy2
     set centre [expr {($ax1 + $ax2) / 2.0}]
-    if {$ax2 - $ax1 < 0.33} {
-        set ax1 [expr {$centre - 0.165}]
-        set ax2 [expr {$centre + 0.165}]
-    }
-    paint poly $ax1 $barlow $ax2 $barhigh
-    set cy1 [expr {$barlow + 0.08}]
-    set cy2 [expr {$cy1 + $cont}]
-    paint polycont [expr {$ax1 + 0.08}] $cy1 [expr {$ax2 - 0.08}] $cy2
-    paint li $ax1 $cy1 $ax2 $cy2
     paint mcon [expr {$ax1 + 0.08}] $cy1 [expr {$ax2 - 0.08}] $cy2
-    set gx1 [expr {$ax1 + 0.02}]
-    set gx2 [expr {$ax2 - 0.02}]
-    if {$gx2 - $gx1 < 0.40} {
-        set gx1 [expr {$centre - 0.20}]
-        set gx2 [expr {$centre + 0.20}]
-    }
+    set gx1 [expr {min($ax1 + 0.02, $centre - 0.20)}]
+    set gx2 [expr {max($ax2 - 0.02, $centre + 0.20)}]
     set gate [list $gx1 [expr {$cy1 - 0.03}] $gx2 [expr {$cy2 + 0.03}]]
     paint m1 {*}$gate
 
     # dummy gates: a contacted bar below the bottom pad row on each side, tied to the ring by li
     set dbarhigh [expr {-$padtop - [rule poly_s]}]
     set dbarlow [expr {$dbarhigh - 0.33}]
-    set lowest [expr {-$padtop}]
+    set lowest [expr {$dummies > 0 ? $dbarlow : -$padtop}]
     set dummy_bars {}
-    foreach group [list [list 0 $dummies] [list [expr {$dummies + $units}] $nf]] {
-        lassign $group from to
-        if {$from >= $to} continue
-        set dx1 1e9; set dx2 -1e9
-        for {set f $from} {$f < $to} {incr f} {
-            lassign [lindex $fingers $f] fx1 fy1 fx2 fy2
-            paint poly $fx1 $dbarhigh $fx2 [expr {-$half}]
-            set dx1 [expr {min($dx1, $fx1)}]
-            set dx2 [expr {max($dx2, $fx2)}]
+    if {$dummies > 0} {
+        foreach {from to} [list 0 $dummies [expr {$dummies + $units}] $nf] {
+            lappend dummy_bars [gate_bar $fingers $from $to [expr {-$half}] $dbarhigh $dbarlow]
         }
-        set centre [expr {($dx1 + $dx2) / 2.0}]
-        if {$dx2 - $dx1 < 0.33} {
-            set dx1 [expr {$centre - 0.165}]
-            set dx2 [expr {$centre + 0.165}]
-        }
-        paint poly $dx1 $dbarlow $dx2 $dbarhigh
-        set cy2 [expr {$dbarhigh - 0.08}]
-        set cy1 [expr {$cy2 - $cont}]
-        paint polycont [expr {$dx1 + 0.08}] $cy1 [expr {$dx2 - 0.08}] $cy2
-        paint li $dx1 $cy1 $dx2 $cy2
-        lappend dummy_bars [list $dx1 $cy1 $dx2 $cy2]
-        set lowest $dbarlow
     }
 
     # source and drain straps on metal 2

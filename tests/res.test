@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] common.tcl]
+pip::use_kit sky130
+
+test res-1 {just under the smallest value that the segments make} -body {
+    pip::res_plan p 11.5
+} -returnCodes error -result {p: -ohms 11.5 is below the smallest value that 16 parallel segments of 2.0 um make, 11.6}
+
+test res-2 {just over the smallest value} {
+    pip::res_plan p 11.7
+} {mode parallel segments 16 l 2.02}
+
+test res-3 {just over the largest value} -body {
+    pip::res_plan p 19400
+} -returnCodes error -result {p: -ohms 19400 is above the largest value that 16 series segments of 20.0 um make, 19289}
+
+test res-4 {just under the largest value} {
+    pip::res_plan p 19000
+} {mode series segments 16 l 19.67}
+
+test res-5 {zero and negative values} -body {
+    list [catch {pip::res_plan p 0} a] $a [catch {pip::res_plan p -5} b] $b
+} -result {1 {p: -ohms must be a positive number of ohms, got '0'} 1 {p: -ohms must be a positive number of ohms, got '-5'}}
+
+test res-6 {a non-number is caught before planning} -body {
+    pip::getargs pip::res_array {ohms 0 name ""} {-ohms 54R}
+} -returnCodes error -result {pip::res_array: -ohms must be a number, got '54R'}
+
+test res-7 {Rp: six segments in parallel} {
+    pip::res_plan p 54
+} {mode parallel segments 6 l 4.44}
+
+test res-8 {series segments chain from P to N} {
+    lmap device [pip::res_array_devices series 3 4.59] {lindex $device 1}
+} {{P n1 VSS} {n1 n2 VSS} {n2 N VSS}}
+
+# The planned value against ngspice with the kit's model at tt and 27 C.
+proc simulated_ohms {ohms} {
+    set plan [pip::res_plan p $ohms]
+    set netlist [pip::spice_text rtest {P N VSS} \
+        [pip::res_array_devices [dict get $plan mode] [dict get $plan segments] [dict get $plan l]]]
+    set deck [makeFile "resistor check\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n$netlist\nX1 p 0 0 rtest\nV1 p 0 1\n.control\nop\nprint 1/(-i(v1))\n.endc\n.end\n" rtest.sp]
+    set output [exec ngspice -b $deck 2>@1]
+    removeFile rtest.sp
+    if {![regexp {1/\(-i\(v1\)\) = (\S+)} $output -> value]} {
+        error "no resistance in the ngspice output"
+    }
+    return $value
+}
+
+test res-9 {54 ohm planned is within 1 % of ngspice} {
+    set value [simulated_ohms 54]
+    expr {abs($value / 54.0 - 1) < 0.01 ? "ok" : "off: $value"}
+} ok
+
+test res-10 {1000 ohm planned is within 1 % of ngspice} {
+    set value [simulated_ohms 1000]
+    expr {abs($value / 1000.0 - 1) < 0.01 ? "ok" : "off: $value"}
+} ok
+
+# LVS does not compare resistor bodies, so the hand-written schematics are held to the plan here.
+proc schematic_rp {size} {
+    set channel [open [file join $::root cells mixcore_s$size.spice]]
+    set lines [lsearch -all -inline -regexp [split [read $channel] \n] {^XRP}]
+    close $channel
+    return $lines
+}
+
+test res-11 {the mixer-core schematics carry the Rp that the layout draws} -body {
+    set params [pip::mixcore_params 1]
+    set plan [pip::res_plan p [dict get $params rp]]
+    set want [lmap i [lsearch -all [lrepeat [dict get $plan segments] x] x] {
+        format "XRP%d RF VSS VSS sky130_fd_pr__res_high_po_5p73 l=%s" [expr {$i + 1}] [dict get $plan l]
+    }]
+    list [expr {[schematic_rp 1] eq $want}] [expr {[schematic_rp 5] eq $want}]
+} -result {1 1}
+
+cleanupTests
