@@ -5,29 +5,23 @@ set -eu
 # PATHS
 here=$(cd "$(dirname "$0")" && pwd)
 deck=$here/gm_bias.sp
-pdk=${PDK_ROOT:-/opt/pdk}/sky130A
-lib=$pdk/libs.tech/combined/sky130.lib.spice
-run=${1:-$(mktemp -d /tmp/gm_bias.XXXXXX)}
-mkdir -p "$run"
+run=${1:-}
+. "$here/../corners.sh"
 res=$run/results.txt
 : > "$res"
 
-# NGSPICE SETUP
-cp "$pdk/libs.tech/ngspice/spinit" "$run/.spiceinit"
-echo "set num_threads=1" >> "$run/.spiceinit"
-export OMP_NUM_THREADS=1
-
 # RUNS
-# corner, process, supply in V, temperature in C
-for row in "tt tt 1.8 27" "ss_hot ss 1.62 85" "ff_cold ff 1.98 -40"; do
+# corner, supply in V, temperature in C
+for row in "tt 1.8 27" "ss_hot 1.62 85" "ff_cold 1.98 -40"; do
     set -- $row
     corner=$1
-    sed -e "s|^\.lib .*sky130\.lib\.spice tt\$|.lib $lib $2|" \
-        -e "s|^\.param supply = 1\.8\$|.param supply = $3|" \
-        -e "s|^\.temp 27\$|.temp $4|" "$deck" > "$run/gm_bias_$corner.sp"
-    grep -q "^\.lib $lib $2\$" "$run/gm_bias_$corner.sp"
-    grep -q "^\.param supply = $3\$" "$run/gm_bias_$corner.sp"
-    grep -q "^\.temp $4\$" "$run/gm_bias_$corner.sp"
+    lib="$run/corners.lib $corner"
+    sed -e "s|^\.lib .*sky130\.lib\.spice tt\$|.lib $lib|" \
+        -e "s|^\.param supply = 1\.8\$|.param supply = $2|" \
+        -e "s|^\.temp 27\$|.temp $3|" "$deck" > "$run/gm_bias_$corner.sp"
+    grep -q "^\.lib $lib\$" "$run/gm_bias_$corner.sp"
+    grep -q "^\.param supply = $2\$" "$run/gm_bias_$corner.sp"
+    grep -q "^\.temp $3\$" "$run/gm_bias_$corner.sp"
     echo "gm_bias.sh: $corner" >&2
     (cd "$run" && ngspice -b "gm_bias_$corner.sp" > "gm_bias_$corner.log" 2>&1)
     grep -q "gm_bias: end" "$run/gm_bias_$corner.log"

@@ -44,4 +44,4 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 
 The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies), `pip_res_array_r50` and `_r1000`, `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`), and the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`.
 
-`make signoff KIT=sky130 SIZE=min` runs the sign-off with the largest-size rows held by the smallest size, for a quick look; CI runs the default, `SIZE=max`.
+`make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). No bench reads it yet; CI runs the default, `SIZE=max`.
