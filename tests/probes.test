@@ -1,0 +1,38 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# Runs an ngspice deck in a scratch folder and returns the value printed under name.
+proc ngspice_figure {deck name} {
+    set output [exec ngspice -b $deck 2>@1]
+    if {![regexp "(?n)^$name = (\\S+)" $output -> value]} {
+        error "no $name in the output of $deck"
+    }
+    return $value
+}
+
+test cbb-1 {the BB capacitor from ngspice agrees with the kit's area and perimeter coefficients} -body {
+    set simulated [ngspice_figure [file join $root benches probes cbb.sp] cbb_pf]
+    # three 30 by 30 um units, 2.00 fF/um2 and 0.19 fF/um from the generator's defaults
+    set hand [expr {3 * (2.00 * 30 * 30 + 0.19 * 4 * 30) / 1000.0}]
+    expr {abs($simulated / $hand - 1) < 0.01 ? "ok" : "off: $simulated against $hand"}
+} -result ok
+
+test rsw-1 {the small-signal Rsw of the probe agrees with a DC reading at 1 mV} -body {
+    set deck [makeFile "rsw by dc
+.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+xswitch drain gate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=5
+vgate gate 0 1.8
+vdrain drain 0 1m
+.control
+op
+let rsw_dc = 1m/(-i(vdrain))
+print rsw_dc
+.endc
+.end
+" rsw_dc.sp]
+    set dc [ngspice_figure $deck rsw_dc]
+    removeFile rsw_dc.sp
+    set ac [ngspice_figure [file join $root benches probes rsw.sp] rsw_15um]
+    expr {abs($dc / $ac - 1) < 0.02 ? "ok" : "off: dc $dc against ac $ac"}
+} -result ok
+
+cleanupTests
