@@ -1,6 +1,4 @@
-# Guard ring: a closed tap ring in diffusion, local interconnect and metal 1 around an inner box
-# whose lower left corner is the cell's origin. A p ring taps the substrate (VSS), an n ring
-# sits in its own well (VDD).
+# Closed tap rings round a box whose lower left corner is the cell origin.
 
 proc pip::ring_geometry {width height} {
     set gap [rule ring_gap]

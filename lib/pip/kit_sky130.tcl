@@ -1,4 +1,4 @@
-# SKY130 adapter: generator names, Magic layer names and the rule values that pip draws to.
+# SKY130 adapter for pip.
 
 namespace eval ::pip::k {
     variable rule
@@ -24,25 +24,30 @@ namespace eval ::pip::k {
         nfet_wmin       0.42
         nfet_lmin       0.15
         switch_wmin     1.0
-        li_w            0.17
-        li_s            0.17
-        m1_w            0.14
-        m1_s            0.14
-        m2_w            0.14
-        m2_s            0.14
-        m3_w            0.30
-        m3_s            0.30
-        m4_w            0.30
-        m4_s            0.30
-        mcon            0.17
-        via1            0.26
-        via2            0.28
-        via3            0.32
         poly_s          0.21
         ring_w          0.29
         ring_gap        0.60
-        nwell_enc       0.18
         nwell_w         0.84
+        via1            0.26
+        via2            0.28
+        via3            0.32
+        via4            1.18
+    }
+
+    # res_high_po_5p73 at tt and 27 C: both heads lumped into one element. Lengths move in
+    # steps of 0.01 um so that the generator's half body stays on the grid.
+    array set rule {
+        res_w           5.73
+        res_sheet       324.5
+        res_head        58.77
+        res_dw          -0.001
+        res_dl          0.247
+        res_lmin        2.0
+        res_lmax        20.0
+        res_lstep       0.01
+        res_segment     320.0
+        res_segments    16
+        res_space       0.48
     }
 }
 

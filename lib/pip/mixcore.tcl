@@ -1,5 +1,4 @@
-# Mixer core: eight switches from RF to BB0..BB7, a MIM capacitor from each BB node to VSS,
-# and Rp from RF to VSS. Ports RF LO0..LO7 BB0..BB7 VSS.
+# Mixer core: the eight switches, the BB capacitors and Rp.
 
 namespace eval pip {
     variable sizes {1 5}
@@ -20,15 +19,14 @@ proc pip::mixcore_ports {} {
 # Via stack between two metals, centred on (x, y), with each metal grown round it.
 proc pip::via_stack {from to x y} {
     set order {m1 m2 m3 m4 m5}
-    set cuts {via1 via2 via3 via4}
-    set size {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
     set first [lsearch $order $from]
     set last [lsearch $order $to]
     for {set i $first} {$i < $last} {incr i} {
-        set cut [lindex $cuts $i]
-        set half [expr {max(0.2, [dict get $size $cut] / 2.0)}]
-        paint [lindex $order $i] [expr {$x - $half - 0.06}] [expr {$y - $half - 0.06}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.06}]
-        paint [lindex $order [expr {$i + 1}]] [expr {$x - $half - 0.06}] [expr {$y - $half - 0.06}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.06}]
+        set cut via[expr {$i + 1}]
+        set half [expr {max(0.2, [rule $cut] / 2.0)}]
+        set grown [expr {$half + 0.06}]
+        paint [lindex $order $i] [expr {$x - $grown}] [expr {$y - $grown}] [expr {$x + $grown}] [expr {$y + $grown}]
+        paint [lindex $order [expr {$i + 1}]] [expr {$x - $grown}] [expr {$y - $grown}] [expr {$x + $grown}] [expr {$y + $grown}]
         paint $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }

@@ -6,7 +6,6 @@ namespace eval pip {
     variable dir [file dirname [file normalize [info script]]]
     variable kit ""
     variable out build
-    namespace export switch_array guard_ring res_array mim_array mixcore
 }
 
 # KIT CHOICE
@@ -177,15 +176,6 @@ proc pip::place {cell instance x y {orient ""}} {
     return $instance
 }
 
-# Lower left corner of a placed instance in um.
-proc pip::inst_box {instance} {
-    magic::select cell $instance
-    set values [magic::box values]
-    magic::select clear
-    set scale [magic::cif scale out]
-    lmap value $values {expr {$value * $scale}}
-}
-
 # Calls a kit generator and returns the new cell's name.
 proc pip::generate {device args} {
     return [magic::gencell_makecell $device {*}$args]
@@ -241,8 +231,7 @@ proc pip::write_views {name} {
     magic::lef write [file join $folder lef $name.lef] -hide
 }
 
-foreach part {guard_ring switch_array res_array mim_array mixcore} {
-    set path [file join $pip::dir $part.tcl]
-    if {[file exists $path]} {source $path}
+foreach part {guard_ring switch_array res_array mixcore} {
+    source [file join $pip::dir $part.tcl]
 }
-unset -nocomplain part path
+unset part

@@ -1,32 +1,7 @@
-# Resistor array: equal p+ poly segments in parallel or in series inside a p guard ring (VSS).
-
-# RESISTOR RULES
-# Kept here until the kit adapters carry them. The model numbers are those of the kit's
-# sky130_fd_pr__res_high_po at tt and 27 C, which lumps both heads into one element; l
-# moves in steps of 0.01 um so that the generator's half body stays on the grid.
-namespace eval pip {
-    variable res_rules [dict create sky130 {
-        w           5.73
-        sheet       324.5
-        head        58.77
-        dw          -0.001
-        dl          0.247
-        lmin        2.0
-        lmax        20.0
-        lstep       0.01
-        segment     320.0
-        segments    16
-        space       0.48
-    }]
-}
+# Equal p+ poly segments in parallel or in series, in a p guard ring.
 
 proc pip::res_rule {name} {
-    variable res_rules
-    set kit [kit]
-    if {![dict exists $res_rules $kit $name]} {
-        error "pip: kit $kit has no resistor rule '$name'"
-    }
-    return [dict get $res_rules $kit $name]
+    return [rule res_$name]
 }
 
 # segment value, heads included

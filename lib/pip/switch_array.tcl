@@ -1,5 +1,4 @@
-# Switch array: one nfet of interdigitated fingers between A and B, with shorted dummy fingers
-# at both ends, inside a p guard ring (VSS). Ports A B G VSS.
+# Interdigitated switch fingers with shorted dummies, in a p guard ring.
 
 proc pip::switch_array_check {opts} {
     dict with opts {}
