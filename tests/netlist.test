@@ -55,4 +55,13 @@ test netlist-8 {a bad argument inside Magic writes nothing} -setup {
     removeDirectory netlist8_out
 } -result {{{CAUGHT pip::switch_array: -w 0.3 is below the kit's minimum width 0.42}} {}}
 
+test netlist-9 {the hand-written mixer-core schematics list the ports in the labelled order} -body {
+    lmap size $pip::sizes {
+        set channel [open [file join $::root cells mixcore_s$size.spice]]
+        set header [lsearch -inline -regexp [split [read $channel] \n] {^\.subckt}]
+        close $channel
+        expr {[lrange $header 2 end] eq [pip::mixcore_ports]}
+    }
+} -result {1 1}
+
 cleanupTests

@@ -66,6 +66,7 @@ proc pip::mixcore {args} {
     set lo_top [expr {$rf_y + 3.0}]
     set vss_y [expr {$cy1 - 3.0}]
 
+    set ports [mixcore_ports]
     new_cell $name
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {$k * $pitch}]
@@ -81,7 +82,7 @@ proc pip::mixcore {args} {
         riser m2 m4 $bx $by $jog
         paint m4 [expr {min($stub, $bx) - 0.3}] [expr {$jog - 0.3}] [expr {max($stub, $bx) + 0.3}] [expr {$jog + 0.3}]
         paint m4 [expr {$x + $tx1}] [expr {$ty1}] [expr {$x + $tx2}] $jog
-        label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {10 + $k}]
+        label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {[lsearch $ports BB$k] + 1}]
 
         # RF: A strap up to the RF bus
         lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
@@ -94,7 +95,7 @@ proc pip::mixcore {args} {
         set gx [expr {$x + ($gx1 + $gx2) / 2.0}]
         set gy [expr {$switch_y + ($gy1 + $gy2) / 2.0}]
         riser m1 m2 $gx $gy $lo_top 0.2
-        label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {2 + $k}]
+        label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {[lsearch $ports LO$k] + 1}]
 
         # VSS: ring corner over to the bottom-plate strip of metal 4
         set vx [expr {$x + $rx2 - 0.3}]
@@ -131,9 +132,9 @@ proc pip::mixcore {args} {
     set left [expr {$rpx + $ox1 - 1.0}]
     set right [expr {7 * $pitch + $cx2 + 1.0}]
     paint m3 $left [expr {$rf_y - 0.5}] $right [expr {$rf_y + 0.5}]
-    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] 1
+    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] [expr {[lsearch $ports RF] + 1}]
     paint m4 $left [expr {$vss_y - 1.0}] $right [expr {$vss_y + 1.0}]
-    label VSS m4 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] 18
+    label VSS m4 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] [expr {[lsearch $ports VSS] + 1}]
 
     dict set opts name $name
     dict set opts params $params
