@@ -31,7 +31,7 @@ The findings of the first review of the plan (R1 to R9) and the cases of the sec
      - The locked rows need about ten times the CPU budget of the first plan.
      - critical
      - Yield and NF rows on rfcore with bench LO pulses, stretch rows at tt, every bench prints its CPU time.
-     - Not built (``todo:doc:budget``). The current CI run, without benches, takes under a minute of wall time on 8 cores.
+     - Not built (``todo:doc:budget``). ``.ci/run`` on a clean clone, without benches, took 58 s of wall time on 8 cores.
    * - R5
      - A short NF window scatters by about 1.4 dB and trnoise does not repeat.
      - critical

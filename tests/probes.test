@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Runs an ngspice deck in a scratch folder and returns the value printed under name.
 proc ngspice_figure {deck name} {
-    set output [exec ngspice -b $deck 2>@1]
+    set output [exec timeout 300 ngspice -b $deck 2>@1]
     if {![regexp "(?n)^$name = (\\S+)" $output -> value]} {
         error "no $name in the output of $deck"
     }

@@ -39,7 +39,7 @@ proc simulated_ohms {ohms} {
     set netlist [pip::spice_text rtest {P N VSS} \
         [pip::res_array_devices [dict get $plan mode] [dict get $plan segments] [dict get $plan l]]]
     set deck [makeFile "resistor check\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n$netlist\nX1 p 0 0 rtest\nV1 p 0 1\n.control\nop\nprint 1/(-i(v1))\n.endc\n.end\n" rtest.sp]
-    set output [exec ngspice -b $deck 2>@1]
+    set output [exec timeout 300 ngspice -b $deck 2>@1]
     removeFile rtest.sp
     if {![regexp {1/\(-i\(v1\)\) = (\S+)} $output -> value]} {
         error "no resistance in the ngspice output"

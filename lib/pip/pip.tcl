@@ -162,14 +162,9 @@ proc pip::load_cell {name} {
 }
 
 # Places an instance of a cell with its origin at (x, y).
-proc pip::place {cell instance x y {orient ""}} {
+proc pip::place {cell instance x y} {
     magic::box values [um $x] [um $y] [um $x] [um $y]
     set inst [magic::getcell $cell child 0 0 parent [um $x] [um $y]]
-    if {$orient ne ""} {
-        magic::select cell $inst
-        magic::orient $orient
-        magic::select clear
-    }
     magic::select cell $inst
     magic::identify $instance
     magic::select clear

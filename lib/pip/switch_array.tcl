@@ -68,7 +68,6 @@ proc pip::switch_array {args} {
     # finger and strip positions
     set fingers [lsort -real -index 0 [dict get $shapes nmos]]
     set strips [lsort -real -index 0 [dict get $shapes ndiffc]]
-    set pads [dict get $shapes polycont]
     set half [expr {$w / 2.0}]
     set padtop [expr {$half + 0.44}]
 
