@@ -33,6 +33,34 @@ test res-8 {series segments chain from P to N} {
     lmap device [pip::res_array_devices series 3 4.59] {lindex $device 1}
 } {{P n1 VSS} {n1 n2 VSS} {n2 N VSS}}
 
+test res-11 {an unknown kind} -body {
+    pip::res_array -kind poly -segments 2 -l 10
+} -returnCodes error -result {pip::res_array: -kind must be res or xres, got 'poly'}
+
+test res-12 {p+ poly is sized by value only} -body {
+    pip::res_array -ohms 1000 -segments 2
+} -returnCodes error -result {pip::res_array: -kind res is sized by -ohms, not -segments and -l}
+
+test res-13 {xhigh_po is sized by segments only} -body {
+    pip::res_array -kind xres -ohms 1e6 -segments 8 -l 40
+} -returnCodes error -result {pip::res_array: -kind xres is sized by -segments and -l, not -ohms}
+
+test res-14 {xhigh_po segment just over the longest} -body {
+    pip::res_array -kind xres -segments 8 -l 60.01
+} -returnCodes error -result {pip::res_array: -l 60.01 is outside 0.5 to 60.0 um for -kind xres}
+
+test res-15 {xhigh_po segment just under the shortest} -body {
+    pip::res_array -kind xres -segments 8 -l 0.49
+} -returnCodes error -result {pip::res_array: -l 0.49 is outside 0.5 to 60.0 um for -kind xres}
+
+test res-16 {xhigh_po without a segment count} -body {
+    pip::res_array -kind xres -l 40
+} -returnCodes error -result {pip::res_array: -segments must be a whole number of at least 1, got '0'}
+
+test res-17 {xhigh_po chain names its segments from P to N} {
+    lmap device [pip::res_array_devices series 2 42.5 xres] {lrange $device 1 2}
+} {{{P n1 VSS} sky130_fd_pr__res_xhigh_po_0p35} {{n1 N VSS} sky130_fd_pr__res_xhigh_po_0p35}}
+
 # The planned value against ngspice with the kit's model at tt and 27 C.
 proc simulated_ohms {ohms} {
     set plan [pip::res_plan p $ohms]

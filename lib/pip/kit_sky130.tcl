@@ -67,9 +67,12 @@ namespace eval ::pip::k {
         res_space       0.48
     }
 
-    # Gm unit: xhigh_po bias resistors at the kit's one width, and the space between parts
+    # xhigh_po segments at the kit's one width, and the space between Gm parts
     array set rule {
         xres_w          0.35
+        xres_space      0.48
+        xres_lmin       0.5
+        xres_lmax       60.0
         gm_gap          3.0
     }
 }

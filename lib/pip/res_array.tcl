@@ -1,7 +1,8 @@
-# Equal p+ poly segments in parallel or in series, in a p guard ring.
+# Equal poly segments in parallel or in series, in a p guard ring.
 
-proc pip::res_rule {name} {
-    return [rule res_$name]
+# Kinds: res (p+ poly, sized by -ohms) and xres (xhigh_po, by -segments and -l)
+proc pip::res_rule {name {kind res}} {
+    return [rule ${kind}_$name]
 }
 
 # segment value, heads included
@@ -53,8 +54,8 @@ proc pip::res_plan {proc ohms} {
 }
 
 # One line per segment: ngspice drops m= on the kit's nested resistor subcircuit.
-proc pip::res_array_devices {mode segments l} {
-    set model [k::model res]
+proc pip::res_array_devices {mode segments l {kind res}} {
+    set model [k::model $kind]
     set devices {}
     for {set i 1} {$i <= $segments} {incr i} {
         if {$mode eq "parallel"} {
@@ -85,18 +86,37 @@ proc pip::res_end_pads {shapes} {
 }
 
 proc pip::res_array {args} {
-    set opts [getargs pip::res_array {ohms 0 name ""} $args]
+    set opts [getargs pip::res_array {ohms 0 name "" kind res segments 0 l 0} $args]
     kit
-    set ohms [dict get $opts ohms]
-    set name [dict get $opts name]
-    set plan [res_plan pip::res_array $ohms]
-    dict with plan {}
-    if {$name eq ""} {set name [string map {. p} "pip_res_array_r$ohms"]}
+    dict with opts {}
+    if {$kind ni {res xres}} {
+        error "pip::res_array: -kind must be res or xres, got '$kind'"
+    }
+    if {$kind eq "res"} {
+        if {$segments != 0 || $l != 0} {
+            error "pip::res_array: -kind res is sized by -ohms, not -segments and -l"
+        }
+        set plan [res_plan pip::res_array $ohms]
+        dict with plan {}
+        if {$name eq ""} {set name [string map {. p} "pip_res_array_r$ohms"]}
+    } else {
+        if {$ohms != 0} {
+            error "pip::res_array: -kind xres is sized by -segments and -l, not -ohms"
+        }
+        need_int pip::res_array segments $segments 1
+        set lmin [res_rule lmin $kind]
+        set lmax [res_rule lmax $kind]
+        if {$l < $lmin - 1e-9 || $l > $lmax + 1e-9} {
+            error "pip::res_array: -l $l is outside $lmin to $lmax um for -kind xres"
+        }
+        set mode series
+        if {$name eq ""} {set name "pip_res_array_x${segments}"}
+    }
 
-    set device [generate [k::generator res] l $l m 1 nx 1 guard 0]
+    set device [generate [k::generator $kind] l $l m 1 nx 1 guard 0]
     set shapes [rects $device]
     lassign [lmap value [extent $shapes] {grid $value}] ex1 ey1 ex2 ey2
-    set space [res_rule space]
+    set space [res_rule space $kind]
     set pitch [grid [expr {$ex2 - $ex1 + $space}]]
     set width [grid [expr {$segments * $pitch - $space}]]
     set height [grid [expr {$ey2 - $ey1}]]
@@ -141,16 +161,19 @@ proc pip::res_array {args} {
         dict for {net box} $terminals {paint m2 {*}$box}
     }
 
-    # vias under the terminals
+    # vias under the terminals; an xhigh_po head is too narrow for a cut, so it takes a stack
     set inset 0.10
     dict for {net box} $terminals {
         lassign $box tx1 ty1 tx2 ty2
         foreach pad $pads {
             dict for {end padbox} $pad {
                 lassign $padbox x1 y1 x2 y2
-                if {$x1 >= $tx1 && $x2 <= $tx2 && $y1 >= $ty1 && $y2 <= $ty2} {
+                if {!($x1 >= $tx1 && $x2 <= $tx2 && $y1 >= $ty1 && $y2 <= $ty2)} continue
+                if {$x2 - $x1 - 2 * $inset >= [rule via1]} {
                     paint via1 [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
                                [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+                } else {
+                    via_stack m1 m2 [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]
                 }
             }
         }
@@ -173,9 +196,9 @@ proc pip::res_array {args} {
     label VSS m1 [expr {$mid - 0.1}] [expr {$ry1 - 0.1}] [expr {$mid + 0.1}] [expr {$ry1 + 0.1}] 3
 
     return [dict create name $name ohms $ohms mode $mode segments $segments l $l \
-                w [res_rule w] ring [list $rx1 $ry1 $rx2 $ry2] \
+                w [res_rule w $kind] ring [list $rx1 $ry1 $rx2 $ry2] \
                 outline [lmap value [ring_outline p $width $height] {grid $value}] terminals $terminals \
-                devices [res_array_devices $mode $segments $l]]
+                devices [res_array_devices $mode $segments $l $kind]]
 }
 
 # Grid cell: a resistor array written out with its views and netlist.
