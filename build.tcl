@@ -34,8 +34,9 @@ proc build_all {} {
         pip::mixcore_cell -size $size
     }
 
-    # GM UNIT
+    # GM UNIT AND REPLICA
     pip::gm_unit_cell
+    pip::gm_replica_cell
 }
 
 if {[catch build_all message]} {
