@@ -74,6 +74,7 @@ namespace eval ::pip::k {
         xres_lmin       0.5
         xres_lmax       60.0
         gm_gap          3.0
+        capm_m3         2.0     ;# unrelated metal 3 kept from a MIM capacitor, capm.11 is 1.34
     }
 }
 

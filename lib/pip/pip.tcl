@@ -200,6 +200,18 @@ proc pip::rects {cell} {
     return $result
 }
 
+# Bounding box of a cell with its subcells, in um.
+proc pip::bbox {cell} {
+    set here [magic::cellname list self]
+    magic::load $cell
+    magic::select top cell
+    set scale [magic::cif scale out]
+    set box [lmap value [magic::box values] {grid [expr {$value * $scale}]}]
+    magic::select clear
+    magic::load $here
+    return $box
+}
+
 # Bounding box of all drawn rectangles of a cell in um, outside the checkpaint.
 proc pip::extent {rects} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9

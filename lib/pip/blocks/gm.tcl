@@ -289,3 +289,209 @@ proc pip::gm_unit_cell {args} {
 proc pip::gm_replica_cell {args} {
     return [write_cell [gm_replica {*}$args] [gm_replica_ports]]
 }
+
+# Outputs of the units on node BB<node>, one entry a unit, for counts a:b:a. I takes BB0
+# and BB4 with weight b and their neighbours with a; Q is the same two phases on.
+proc pip::gm_node_outputs {node a b} {
+    set outputs {}
+    foreach {path shift} {I 0 Q 2} {
+        set k [expr {($node - $shift + 8) % 8}]
+        set count [expr {$k % 4 == 0 ? $b : ($k % 2 ? $a : 0)}]
+        set sign [expr {$k in {7 0 1} ? "P" : "N"}]
+        lappend lists [lrepeat $count $path$sign]
+    }
+    # the two lists interleaved, so that each output spreads over the row
+    lassign $lists first second
+    while {[llength $first] || [llength $second]} {
+        foreach list {first second} {
+            if {[llength [set $list]]} {
+                lappend outputs [lindex [set $list] 0]
+                set $list [lrange [set $list] 1 end]
+            }
+        }
+    }
+    return $outputs
+}
+
+# Channel tracks under a row, bottom up, with their widths in um
+proc pip::gm_tracks {} {
+    return {VSS 3.0 VDD 3.0 VBN 1.0 VBP 1.0 RO 1.0 BB 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0 IBIAS 1.0}
+}
+
+proc pip::gm_array_ports {} {
+    return {BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 IP IN QP QN IBIAS VDD VSS}
+}
+
+# Track nets that run up the left side of the array; the supplies also run up the right.
+proc pip::gm_spines {} {
+    return {VSS 3.0 VDD 3.0 VBN 1.0 VBP 1.0 RO 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0}
+}
+
+# Metal 4 from a cell's port down or up to its track, with a via onto the track
+proc pip::gm_drop {x from track_y} {
+    paint m4 [expr {$x - 0.3}] [expr {min($from, $track_y)}] [expr {$x + 0.3}] [expr {max($from, $track_y)}]
+    via_stack m3 m4 $x $track_y
+}
+
+# Gm units of one weight set: a row per BB node with a replica inverter at each end, a channel
+# of tracks under each row, and the bias cell under the lowest channel.
+proc pip::gm_array {args} {
+    set opts [getargs pip::gm_array {a 5 b 7 size 1 name ""} $args]
+    dict with opts {}
+    kit
+    foreach key {a b size} {need_int pip::gm_array $key [set $key] 1}
+    if {$name eq ""} {set name gm_s$size}
+    set ports [gm_array_ports]
+    set gap [rule gm_gap]
+    set space 1.0
+
+    # PARTS
+    set info(gm_unit) [gm_unit -name gm_unit]
+    set info(gm_replica) [gm_replica -name gm_replica]
+    set bias [gm_bias -name gm_bias]
+    foreach cell {gm_unit gm_replica gm_bias} {
+        lassign [bbox $cell] x1 y1 x2 y2
+        set box($cell) [list $x1 $y1 $x2 $y2]
+        set width($cell) [expr {$x2 - $x1}]
+        set height($cell) [expr {$y2 - $y1}]
+    }
+    set row_h [expr {max($height(gm_unit), $height(gm_replica))}]
+
+    # CHANNEL: track centres above the channel's foot, clear of the MIM capacitors below
+    set y [expr {[rule capm_m3] - $space}]
+    foreach {net w} [gm_tracks] {
+        dict set offset $net [expr {$y + $space + $w / 2.0}]
+        dict set track_w $net $w
+        set y [expr {$y + $space + $w}]
+    }
+    set channel_h [grid [expr {$y + $space}]]
+
+    # ROWS: the cells of each node's row, replicas at the ends
+    set longest 0.0
+    for {set node 0} {$node < 8} {incr node} {
+        set row [list [list gm_replica {}]]
+        foreach out [gm_node_outputs $node [expr {$a * $size}] [expr {$b * $size}]] {
+            lappend row [list gm_unit $out]
+        }
+        lappend row [list gm_replica {}]
+        set w [expr {-$gap}]
+        foreach item $row {set w [expr {$w + $width([lindex $item 0]) + $gap}]}
+        set rows($node) $row
+        set row_w($node) $w
+        set longest [expr {max($longest, $w)}]
+    }
+    set inner [grid [expr {$longest / 2.0 + $gap}]]
+
+    # SPINES: outwards from the rows on the left, supplies again on the right
+    set x [expr {-$inner - $gap}]
+    foreach {net w} [gm_spines] {
+        dict set left $net [grid [expr {$x - $w / 2.0}]]
+        dict set spine_w $net $w
+        set x [expr {$x - $w - 2 * $space}]
+    }
+    set pin_x [grid [expr {$x - $gap}]]
+    set x [expr {$inner + $gap}]
+    foreach net {VSS VDD} {
+        set w [dict get $spine_w $net]
+        dict set right $net [grid [expr {$x + $w / 2.0}]]
+        set x [expr {$x + $w + 2 * $space}]
+    }
+
+    new_cell $name
+
+    # BIAS under channel 0
+    lassign $box(gm_bias) bx1 by1 bx2 by2
+    set bias_x [grid [expr {-($bx1 + $bx2) / 2.0}]]
+    set bias_y [grid [expr {-$by2 - $space}]]
+    place gm_bias bias $bias_x $bias_y
+
+    set foot 0.0
+    set instances {}
+    for {set node 0} {$node < 8} {incr node} {
+        set base [grid [expr {$foot + $channel_h}]]
+
+        # tracks
+        set track [dict create]
+        dict for {net off} $offset {
+            if {$net eq "IBIAS" && $node > 0} continue
+            set ty [grid [expr {$foot + $off}]]
+            dict set track $net $ty
+            set w2 [expr {[dict get $track_w $net] / 2.0}]
+            if {$net in {BB IBIAS}} {
+                set x1 $pin_x
+            } else {
+                set x1 [expr {[dict get $left $net] - [dict get $spine_w $net] / 2.0}]
+            }
+            if {$net in {VSS VDD}} {
+                set x2 [expr {[dict get $right $net] + [dict get $spine_w $net] / 2.0}]
+            } else {
+                set x2 $inner
+            }
+            paint m3 $x1 [expr {$ty - $w2}] $x2 [expr {$ty + $w2}]
+        }
+        set tracks($node) $track
+
+        # cells, bottoms on the row's base, each port dropped to its track
+        set x [expr {-$row_w($node) / 2.0}]
+        set index 0
+        foreach item $rows($node) {
+            lassign $item cell out
+            lassign $box($cell) cx1 cy1 cx2 cy2
+            set ox [grid [expr {$x - $cx1}]]
+            set oy [grid [expr {$base - $cy1}]]
+            set instance [string map {gm_ X} $cell]_${node}_$index
+            place $cell $instance $ox $oy
+            set bottom [expr {$oy + [dict get $info($cell) bottom]}]
+            set nets {}
+            dict for {port point} [dict get $info($cell) ports] {
+                set net [dict get {IN BB OUT OUT VBN VBN VBP VBP VDD VDD VSS VSS RO RO} $port]
+                if {$net eq "OUT"} {set net $out}
+                gm_drop [expr {$ox + [lindex $point 0]}] $bottom [dict get $track $net]
+            }
+            set pins [expr {$cell eq "gm_unit" ? [list BB$node $out VBN VBP VDD VSS] : {RO VBN VBP VDD VSS}}]
+            lappend instances [list $instance $pins $cell {}]
+            set x [expr {$x + $width($cell) + $gap}]
+            incr index
+        }
+
+        # spines onto the tracks, BB pin at the left end
+        foreach side {left right} {
+            dict for {net sx} [set $side] {via_stack m3 m4 $sx [dict get $track $net]}
+        }
+        set ty [dict get $track BB]
+        label BB$node m3 $pin_x [expr {$ty - 0.5}] [expr {$pin_x + 0.4}] [expr {$ty + 0.5}] \
+            [expr {[lsearch $ports BB$node] + 1}]
+        set foot [expr {$base + $row_h}]
+    }
+
+    # bias pins up to channel 0
+    dict for {port point} [dict get $bias ports] {
+        lassign $point px py
+        gm_drop [expr {$bias_x + $px}] [expr {$bias_y + $py}] [dict get $tracks(0) $port]
+    }
+    lappend instances [list Xbias {IBIAS VBN VBP RO VDD VSS} gm_bias {}]
+    set ty [dict get $tracks(0) IBIAS]
+    label IBIAS m3 $pin_x [expr {$ty - 0.5}] [expr {$pin_x + 0.4}] [expr {$ty + 0.5}] \
+        [expr {[lsearch $ports IBIAS] + 1}]
+
+    # spines from channel 0 up past the top row, pins at the top
+    set low [expr {[dict get $tracks(0) VSS] - 1.5}]
+    set top [grid [expr {$foot + 1.0}]]
+    foreach side {left right} {
+        dict for {net sx} [set $side] {
+            set w2 [expr {[dict get $spine_w $net] / 2.0}]
+            paint m4 [expr {$sx - $w2}] $low [expr {$sx + $w2}] $top
+            if {$side eq "left" && $net in $ports} {
+                label $net m4 [expr {$sx - $w2}] [expr {$top - 0.4}] [expr {$sx + $w2}] $top \
+                    [expr {[lsearch $ports $net] + 1}]
+            }
+        }
+    }
+
+    dict set opts devices $instances
+    return $opts
+}
+
+proc pip::gm_array_cell {args} {
+    return [write_cell [gm_array {*}$args] [gm_array_ports]]
+}

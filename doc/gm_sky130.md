@@ -12,13 +12,13 @@ The Gm unit turns the voltage on one BB node into a current on one of the four o
 
 ## Unit
 
-One unit is drawn as the cell `gm_unit` (`lib/pip/blocks/gm.tcl`), 64.7 by 350.1 um, after this schematic. It passes drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml` and the guard-ring check. Its height comes from the two straight 340 um bias resistors. The bench below still runs the schematic.
+One unit is drawn as the cell `gm_unit` (`lib/pip/blocks/gm.tcl`), 76.5 by 52.6 um, after this schematic. It passes drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml` and the guard-ring check. Each bias resistor is a chain of eight 42.5 um segments drawn by `pip::res_array -kind xres` beside its capacitor. The first layout had two straight 340 um resistors and stood 350.1 um tall. Every port is a metal 4 stub that ends on the bottom edge, so that the Gm array can drop each one onto its track in the channel below the row. The bench below still runs the schematic.
 
 | Part | Device | Size |
 |---|---|---|
 | nmos, pmos | nfet_01v8, pfet_01v8 | 4 fingers of 5.5 um at L 0.55 um each |
 | AC coupling, one a gate | cap_mim_m3_1 | 24 by 24 um, 1.17 pF, bottom plate on IN |
-| gate bias, one a gate | res_xhigh_po_0p35 | l 340 um, 2.5 Mohm at tt (2.1 to 2.9 Mohm over the corners) |
+| gate bias, one a gate | res_xhigh_po_0p35 | eight segments of l 42.5 um in series, 2.5 Mohm at tt (2.1 to 2.9 Mohm over the corners) |
 
 - The coupling capacitors are about 20 times the gate's own capacitance (cgg of 57 and 58 fF at tt). With the resistor's poly capacitance at the gate they pass 93 to 95 % of the input to the gates.
 - The bias resistors put the high-pass corner near 50 kHz, and their noise is under 1.4 % of the unit's at 12.5 MHz at every corner. An uncommitted sweep of the resistor length from 170 to 1400 um on an earlier 20 um unit read the same noise at 12.5 MHz within 2 %, because a longer resistor loads the gate with more of its own capacitance.
@@ -39,7 +39,7 @@ Each corner costs about 0.1 s of analysis (table below) and about 0.9 s of model
 
 ## Figures
 
-From `tclsh size.tcl -kit sky130 -run build/size`, which runs the bench at the three corners and prints the K constants. K_n,Gm is referred to a 290 K source, with Ra 50 ohm and the mixer gain of -6.62 dB.
+From `tclsh size.tcl -kit sky130 -run build/size` on the unit with segmented bias resistors, which runs the bench at the three corners and prints the K constants. The straight 340 um resistors gave the same figures to the digits shown, except 3 to 4 fF more input capacitance and up to 0.02 nV/rtHz more noise. K_n,Gm is referred to a 290 K source, with Ra 50 ohm and the mixer gain of -6.62 dB.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -51,17 +51,17 @@ From `tclsh size.tcl -kit sky130 -run build/size`, which runs the bench at the t
 | gm from IN over gmn + gmp | 0.941 | 0.948 | 0.932 |
 | V* = 2 Id/(gmn + gmp) | 0.0619 V | 0.0700 V | 0.0529 V |
 | V* from IN | 0.0658 V | 0.0739 V | 0.0567 V |
-| input capacitance | 132 fF | 132 fF | 135 fF |
-| noise at 12.5 MHz | 7.03 nV/rtHz | 8.11 nV/rtHz | 5.84 nV/rtHz |
-| noise power at 12.5 MHz | 4.95e-17 V^2/Hz | 6.57e-17 V^2/Hz | 3.41e-17 V^2/Hz |
-| noise at 2 MHz | 9.93 nV/rtHz | 10.65 nV/rtHz | 9.22 nV/rtHz |
+| input capacitance | 129 fF | 128 fF | 133 fF |
+| noise at 12.5 MHz | 7.02 nV/rtHz | 8.09 nV/rtHz | 5.83 nV/rtHz |
+| noise power at 12.5 MHz | 4.93e-17 V^2/Hz | 6.55e-17 V^2/Hz | 3.40e-17 V^2/Hz |
+| noise at 2 MHz | 9.92 nV/rtHz | 10.63 nV/rtHz | 9.21 nV/rtHz |
 | share of nmos thermal noise | 58 % | 62 % | 50 % |
 | share of nmos flicker noise | 18 % | 14 % | 26 % |
 | share of pmos noise | 23 % | 23 % | 23 % |
 | share of bias resistors | 0.8 % | 0.5 % | 1.4 % |
 | nmos channel noise over 4kT gmn | 1.66 | 1.75 | 1.50 |
 | pmos channel noise over 4kT gmp | 0.94 | 0.94 | 0.94 |
-| K_p,Gm | 0.404 mW/mS | 0.409 mW/mS | 0.384 mW/mS |
+| K_p,Gm | 0.404 mW/mS | 0.408 mW/mS | 0.383 mW/mS |
 | K_n,Gm | 36.5 mS | 42.7 mS | 29.6 mS |
 | analysis CPU | 0.12 s | 0.17 s | 0.01 s |
 
