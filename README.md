@@ -45,10 +45,12 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 | `pip::switch_array -units -w -l -dummies` | one nfet of interdigitated fingers with shorted dummy fingers at both ends, in a p guard ring | A B G VSS |
 | `pip::cc_pair -pattern ABBA\|ABAB -units -w -l -dummies` | two nfets A and B in one row, their units in the order of the pattern repeated, with shorted dummy fingers at both ends, in a p guard ring | DA DB GA GB S VSS |
 | `pip::mirror -ratio 1:N -w -l -dummies` | an nfet mirror: one diode-connected input unit in the middle of N output units, with shorted dummy fingers at both ends, in a p guard ring | IN OUT VSS |
-| `pip::res_array -ohms` | equal p+ poly segments in parallel or in series, in a p guard ring | P N VSS |
+| `pip::res_array -ohms` or `-kind xres -segments -l` | equal poly segments in a p guard ring: p+ poly in parallel or in series sized by value, or a series chain of xhigh_po segments | P N VSS |
 | `pip::guard_ring -type p\|n` | a closed tap ring (p: substrate, VSS; n: well, VDD) round a box | |
 | `pip::mixcore -size N` | the mixer core: eight switches, BB capacitors and Rp | RF LO0..LO7 BB0..BB7 VSS |
-| `pip::gm_unit` | one Gm unit after `cells/gm_unit.spice`: the nfet in a p ring, the pfet in an n well and n ring, two 24 x 24 um MIM capacitors from IN, two straight res_xhigh_po_0p35 of 340 um from VBN and VBP to the gates | IN OUT VBN VBP VDD VSS |
+| `pip::gm_unit` | one Gm unit after `cells/gm_unit.spice`: the nfet in a p ring, the pfet in an n well and n ring, two 24 x 24 um MIM capacitors from IN, two chains of eight res_xhigh_po_0p35 segments from VBN and VBP to the gates; ports on metal 4 at the bottom edge | IN OUT VBN VBP VDD VSS |
+| `pip::gm_replica` | one replica inverter of the Gm bias: the unit's fets with their gates on VBN and VBP | RO VBN VBP VDD VSS |
+| `pip::gm_array -a -b -size` | the Gm units of one weight set (a:b:a times the size on each BB node) with 16 replicas and the bias cell | BB0..BB7 IP IN QP QN IBIAS VDD VSS |
 
 In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a source strip at each side, so neighbouring units share their sources in one diffusion. The `-units` of `cc_pair` counts the units of each device and must be even, since each pattern holds two units of each: ABBA with 2 units draws A, B, B, A, four fingers to each device. A mirror of 1:N has one input unit and N output units. With one finger a letter, A and B could not alternate on a shared diffusion, and the mirror's input could not sit between outputs.
 
