@@ -23,24 +23,27 @@ run () {
         echo "gm.sh: unknown corner '$corner' (known: tt ss_hot ff_cold)" >&2
         exit 1
     fi
-    local edits=(
-        -e "s#^\.lib .*#.lib $run/corners.lib $corner#"
-        -e "s#^\.param vdd = .*#.param vdd = ${supply[$corner]}#"
-        -e "s#^\.param celsius = .*#.param celsius = ${celsius[$corner]}#"
-        -e "s#^\.include .*gm_unit\.spice\$#.include $cell#"
-    )
-    if [ -n "$finger" ]; then
-        edits+=(-e "s#^\.param finger = .*#.param finger = $finger#")
-    fi
-    if [ -n "$length" ]; then
-        edits+=(-e "s#^\.param length = .*#.param length = $length#")
-    fi
-    sed "${edits[@]}" "$here/gm.sp" > "$run/gm_$corner.sp"
+    sed -e "s#^\.lib .*#.lib $run/corners.lib $corner#" \
+        -e "s#^\.param vdd = .*#.param vdd = ${supply[$corner]}#" \
+        -e "s#^\.param celsius = .*#.param celsius = ${celsius[$corner]}#" \
+        -e "s#^\.include .*gm_unit\.spice\$#.include $cell#" \
+        "$here/gm_schematic.sp" > "$run/gm_$corner.sp"
     (cd "$run" && ngspice -b "gm_$corner.sp" > "gm_$corner.log" 2>&1) || true
     awk -v corner="$corner" '
         $2 == "=" && NF == 3 { print $1 "_" corner " = " $3 }
         /^Total analysis time \(seconds\) = / { print "cpu_s_" corner " = " $NF }' "$run/gm_$corner.log"
 }
+
+# BODY
+# The deck includes gm.inc from its own folder, so each run holds a copy with the diode's size.
+cp "$here/gm.inc" "$run/gm.inc"
+if [ -n "$finger" ]; then
+    sed -i "s#^\.param finger = .*#.param finger = $finger#" "$run/gm.inc"
+fi
+if [ -n "$length" ]; then
+    sed -i "s#^\.param length = .*#.param length = $length#" "$run/gm.inc"
+fi
+
 for corner in ${*:-tt ss_hot ff_cold}; do
     run "$corner"
 done | tee "$run/figures.txt"

@@ -68,7 +68,7 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `rp_dc` (no row) | `mixcore_s5` with every switch off | rp_ohm |
 | `rsw_dc` (no row) | `mixcore_s5` with LO0 on | rsw_ohm, RF to BB0 |
 | `bb_pole` (no row, in `benches/probes/`) | both mixer cores | the baseband pole of each |
-| `gm` (no row, run by `benches/gm.sh` and `size.tcl`) | the `gm_unit` schematic with ideal bias, at tt, ss_hot and ff_cold | unit currents, load current, gm, V*, input capacitance, noise at 12.5 and 2 MHz |
+| `gm` (no row) | `gm_unit` with ideal bias, on the schematic through `benches/gm.sh` and `size.tcl`, or extracted under `signoff sim` | unit currents, load current, gm, V*, input capacitance, noise at 12.5 and 2 MHz |
 | `hrr_window` (no row, in `benches/probes/`) | `mixcore_s5` with ideal weights after the FFT | HRR in an 80 ns and a 640 ns window, with the droop taken out |
 | `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
 | `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` under tt_mm, one seed a run | the largest load current of a unit over the samples |
