@@ -114,6 +114,18 @@ The longest interval between the breakpoints of the eight LO sources is the flat
 
 signoff reported 240 s for the check on four cores (220 s and 475.9 s of CPU in the first pass). With the guard-ring and spacing faults added (a rebuild with the ring check, and a rebuild with DRC of every cell), `signoff run signoff/frontend_sky130.toml --only faults` took 294 s for the four faults, with other runs sharing the machine. Each patched build took about 2 s. The plan counts one run at tt a fault, but rp_halved_250 reads -10.35 dB at tt and is caught only at ff_cold, so its row cannot drop to tt.
 
+## Gm unit
+
+The gm bench holds the extracted `gm_unit` (capacitance only) and runs one operating point, three AC points and two noise points. We ran `signoff sim signoff/frontend_sky130.toml gm --corner C --out DIR` three times at each corner, one run at a time, with the layout of commit 2128e3b on 8 logical CPUs of an AMD EPYC with ngspice 45.
+
+| Corner | CPU a run | Wall a run |
+|---|---|---|
+| tt | 0.030 to 0.042 s | 1.11 to 1.38 s |
+| ss_hot | 0.0053 to 0.0075 s | 1.04 to 1.19 s |
+| ff_cold | 0.0056 to 0.0060 s | 1.07 to 1.18 s |
+
+CPU is ngspice's "Total analysis time" and wall is the whole command, which extracts the unit again and loads the models for each run. The bench costs nothing that matters next to rf_max.
+
 ## Against the plan
 
 | Plan item | Target | Measured on mixcore_s5 | Verdict |

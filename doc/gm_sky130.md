@@ -1,6 +1,6 @@
 # Gm unit on SKY130
 
-The Gm unit turns the voltage on one BB node into a current on one of the four outputs IP, IN, QP and QN. It is an inverter, so the nmos and the pmos both give transconductance for the one current. Their gates are AC-coupled apart from the input and biased separately, so that IBIAS sets the current at every corner and the output can still sit at VDD/2 with no DC into the load. The schematic is `cells/gm_unit.spice`, the bench is `benches/gm.sp` with its driver `benches/gm.sh`, and `size.tcl` turns the bench's figures into the K constants of the Gm ("Scalable RF Receivers for Large Antenna Arrays", section 4.3.2).
+The Gm unit turns the voltage on one BB node into a current on one of the four outputs IP, IN, QP and QN. It is an inverter, so the nmos and the pmos both give transconductance for the one current. Their gates are AC-coupled apart from the input and biased separately, so that IBIAS sets the current at every corner and the output can still sit at VDD/2 with no DC into the load. The schematic is `cells/gm_unit.spice`, the gm bench is `benches/gm.inc` with its driver `benches/gm.sh`, and `size.tcl` turns the bench's figures into the K constants of the Gm ("Scalable RF Receivers for Large Antenna Arrays", section 4.3.2).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,7 +12,7 @@ The Gm unit turns the voltage on one BB node into a current on one of the four o
 
 ## Unit
 
-One unit is drawn as the cell `gm_unit` (`lib/pip/blocks/gm.tcl`), 76.5 by 52.6 um, after this schematic. It passes drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml` and the guard-ring check. Each bias resistor is a chain of eight 42.5 um segments drawn by `pip::res_array -kind xres` beside its capacitor. The first layout had two straight 340 um resistors and stood 350.1 um tall. Every port is a metal 4 stub that ends on the bottom edge, so that the Gm array can drop each one onto its track in the channel below the row. The bench below still runs the schematic.
+One unit is drawn as the cell `gm_unit` (`lib/pip/blocks/gm.tcl`), 76.5 by 52.6 um, after this schematic. It passes drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml` and the guard-ring check. Each bias resistor is a chain of eight 42.5 um segments drawn by `pip::res_array -kind xres` beside its capacitor. The first layout had two straight 340 um resistors and stood 350.1 um tall. Every port is a metal 4 stub that ends on the bottom edge, so that the Gm array can drop each one onto its track in the channel below the row. The figures below are from the schematic, and section Extracted unit holds them against the layout.
 
 | Part | Device | Size |
 |---|---|---|
@@ -33,7 +33,14 @@ IBIAS of 4.8 uA flows into a diode of one nmos finger, which gives VBN, so the u
 
 `bash benches/gm.sh [run folder] [corners]` runs the bench at tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C) with the corner library of `benches/corners.sh` and one ngspice thread, and prints each figure as `name_corner = value`. It reads gm and the input capacitance from IN with an AC source, and the noise referred to IN from `.noise` at 12.5 MHz, the bin at which rf_max_250 reads the mixer gain, and at 2 MHz.
 
-ngspice leaves the body of res_xhigh_po noiseless, because the kit models it as a voltage-dependent resistor, which ngspice turns into a behavioural source. A 2.5 Mohm resistor gave 0.009 % of its 4kTR at 1 kHz (test `figures-4`). The bench therefore measures each bias resistor at its port and adds 4kTR in series with the port. Test `figures-4` fails if a kit update starts to model that noise, which would then be counted twice.
+The circuit and every figure that holds on any netlist of the unit are in `benches/gm.inc`, which two decks include:
+
+- `benches/gm_schematic.sp`, which gm.sh runs, adds the corner's models, supply and temperature and the schematic. It also reads the figures of single devices (gmn, gmp, cgg, the noise share of each device and the thermal factors), because they need the schematic's device names.
+- `benches/gm.sp` is the signoff bench `gm`, with no row. signoff supplies the models, VDD, the temperature and the extracted unit.
+
+signoff sets the temperature without a parameter, so the body reads it back from a behavioural source of `temper` and prints that as `celsius`.
+
+ngspice leaves the body of res_xhigh_po noiseless, because the kit models it as a voltage-dependent resistor, which ngspice turns into a behavioural source. A 2.5 Mohm resistor gave 0.009 % of its 4kTR at 1 kHz (test `figures-4`). The bench therefore measures each bias resistor at its port and adds 4kTR in series with the port, which holds for one resistor or a chain of segments. Test `figures-4` fails if a kit update starts to model that noise, which would then be counted twice.
 
 Each corner costs about 0.1 s of analysis (table below) and about 0.9 s of model loading (ngspice's `rusage all` on the ff_cold deck of the same run).
 
@@ -66,6 +73,30 @@ From `tclsh size.tcl -kit sky130 -run build/size` on the unit with segmented bia
 | analysis CPU | 0.12 s | 0.17 s | 0.01 s |
 
 V* stays at or below 0.075 V at every corner, also from IN, and below the plan's 0.09 V at ss_hot. K_n,Gm is above the plan's range of 14 to 30 mS at tt and ss_hot. The kit's nfet model gives a channel noise of 1.5 to 1.75 times 4kT gm at this bias, against 0.94 for the pfet, and nmos flicker is still 14 to 26 % of the noise at 12.5 MHz. The same run with `-temperature corner` refers K_n,Gm to the corner's temperature and reads 35.3, 34.6 and 36.8 mS.
+
+### Extracted unit
+
+The same body runs under signoff on the unit that Magic extracts from the layout, with wire capacitance and without wire resistance. The table holds `signoff sim signoff/frontend_sky130.toml gm --corner C` (ext) against `bash benches/gm.sh RUN` (sch) at each corner, with the layout of commit 2128e3b. With `--schematic` at tt, signoff gives the figures of gm.sh to every digit that gm.sh prints.
+
+| Figure | tt sch | tt ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext |
+|---|---|---|---|---|---|---|
+| nmos and pmos current | 19.83 uA | 19.83 uA | 19.61 uA | 19.61 uA | 20.10 uA | 20.10 uA |
+| DC into the VDD/2 load | -0.068 nA | -0.068 nA | -0.067 nA | -0.067 nA | -0.079 nA | -0.079 nA |
+| gm from IN | 602.5 uS | 600.3 uS | 530.6 uS | 528.6 uS | 708.7 uS | 706.1 uS |
+| V* from IN | 0.0658 V | 0.0661 V | 0.0739 V | 0.0742 V | 0.0567 V | 0.0569 V |
+| noise at 12.5 MHz | 7.03 nV/rtHz | 7.06 nV/rtHz | 8.11 nV/rtHz | 8.13 nV/rtHz | 5.84 nV/rtHz | 5.85 nV/rtHz |
+| noise at 2 MHz | 9.93 nV/rtHz | 9.90 nV/rtHz | 10.65 nV/rtHz | 10.64 nV/rtHz | 9.22 nV/rtHz | 9.15 nV/rtHz |
+| input capacitance | 132.4 fF | 173.6 fF | 131.6 fF | 172.9 fF | 135.1 fF | 176.1 fF |
+| share of bias resistors at 12.5 MHz | 0.81 % | 0.74 % | 0.50 % | 0.46 % | 1.38 % | 1.24 % |
+
+Every difference comes from the 14 wire capacitors of the extraction. We ran `cell=NETLIST bash benches/gm.sh RUN tt` on copies of the extracted netlist from the tt run. Without those capacitors the body's figures are the schematic's within 0.01 %.
+
+- The currents and the load current do not move, because the extraction adds no resistance and the capacitors carry no DC.
+- gm falls and V* rises by 0.4 %, and the noise at 12.5 MHz rises by 0.3 %. About 8 fF of wiring on each gate (to VSS, VDD and OUT) divides the input a little more, and 51 fF that Magic extracts from IN to each gate beside the MIM device makes up part of it.
+- The input capacitance rises by 41 fF (31 %). Of that, 26.5 fF goes from IN to VSS. The two metal3 bottom plates on IN face the substrate, and their area alone gives 14 fF at the 12.4 aF/um^2 of Magic's technology file. The copy without this capacitor reads 147.1 fF at tt. The rest is the gate wiring, seen through the coupling.
+- The share of the bias resistors falls by 8 to 10 %. The 51 fF beside each MIM capacitor and the gate wiring add about 5 % to the capacitance that shunts the resistor's noise at the gate, and above the 50 kHz corner that noise goes as 1/C^2. The copy without the two IN to gate capacitors reads 0.80 % at tt.
+
+The BB load in section Load on the BB nodes is counted with the schematic's 132 fF a unit. The extracted unit puts 31 % more on each node (174 fF a unit at tt).
 
 ## K constants
 
