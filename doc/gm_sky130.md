@@ -76,27 +76,27 @@ V* stays at or below 0.075 V at every corner, also from IN, and below the plan's
 
 ### Extracted unit
 
-The same body runs under signoff on the unit that Magic extracts from the layout, with wire capacitance and without wire resistance. The table holds `signoff sim signoff/frontend_sky130.toml gm --corner C` (ext) against `bash benches/gm.sh RUN` (sch) at each corner, with the layout of commit 2128e3b. With `--schematic` at tt, signoff gives the figures of gm.sh to every digit that gm.sh prints.
+The same body runs under signoff on the unit that Magic extracts from the layout, with wire capacitance and without wire resistance. The table holds `signoff sim signoff/frontend_sky130.toml gm --corner C` (ext) against the figures of `tclsh size.tcl -kit sky130 -run build/size` (sch, which runs gm.sh) at each corner, both on the unit with segmented bias resistors. With `--schematic` at tt, signoff gives the figures of gm.sh to every digit that gm.sh prints (a run on the earlier unit with straight resistors).
 
 | Figure | tt sch | tt ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext |
 |---|---|---|---|---|---|---|
 | nmos and pmos current | 19.83 uA | 19.83 uA | 19.61 uA | 19.61 uA | 20.10 uA | 20.10 uA |
 | DC into the VDD/2 load | -0.068 nA | -0.068 nA | -0.067 nA | -0.067 nA | -0.079 nA | -0.079 nA |
-| gm from IN | 602.5 uS | 600.3 uS | 530.6 uS | 528.6 uS | 708.7 uS | 706.1 uS |
-| V* from IN | 0.0658 V | 0.0661 V | 0.0739 V | 0.0742 V | 0.0567 V | 0.0569 V |
-| noise at 12.5 MHz | 7.03 nV/rtHz | 7.06 nV/rtHz | 8.11 nV/rtHz | 8.13 nV/rtHz | 5.84 nV/rtHz | 5.85 nV/rtHz |
-| noise at 2 MHz | 9.93 nV/rtHz | 9.90 nV/rtHz | 10.65 nV/rtHz | 10.64 nV/rtHz | 9.22 nV/rtHz | 9.15 nV/rtHz |
-| input capacitance | 132.4 fF | 173.6 fF | 131.6 fF | 172.9 fF | 135.1 fF | 176.1 fF |
-| share of bias resistors at 12.5 MHz | 0.81 % | 0.74 % | 0.50 % | 0.46 % | 1.38 % | 1.24 % |
+| gm from IN | 603.4 uS | 600.6 uS | 531.4 uS | 529.1 uS | 709.6 uS | 706.2 uS |
+| V* from IN | 0.0657 V | 0.0660 V | 0.0738 V | 0.0741 V | 0.0567 V | 0.0569 V |
+| noise at 12.5 MHz | 7.02 nV/rtHz | 7.05 nV/rtHz | 8.09 nV/rtHz | 8.12 nV/rtHz | 5.83 nV/rtHz | 5.85 nV/rtHz |
+| noise at 2 MHz | 9.92 nV/rtHz | 9.88 nV/rtHz | 10.63 nV/rtHz | 10.62 nV/rtHz | 9.21 nV/rtHz | 9.14 nV/rtHz |
+| input capacitance | 129.4 fF | 176.6 fF | 127.7 fF | 174.9 fF | 132.8 fF | 179.9 fF |
+| share of bias resistors at 12.5 MHz | 0.77 % | 0.66 % | 0.46 % | 0.38 % | 1.35 % | 1.16 % |
 
-Every difference comes from the 14 wire capacitors of the extraction. We ran `cell=NETLIST bash benches/gm.sh RUN tt` on copies of the extracted netlist from the tt run. Without those capacitors the body's figures are the schematic's within 0.01 %.
+On the earlier unit with straight 340 um resistors the differences had the same causes and sizes, and a run of `cell=NETLIST bash benches/gm.sh RUN tt` on copies of that extracted netlist showed that they come from the wire capacitors alone. Without them the body's figures were the schematic's within 0.01 %.
 
 - The currents and the load current do not move, because the extraction adds no resistance and the capacitors carry no DC.
-- gm falls and V* rises by 0.4 %, and the noise at 12.5 MHz rises by 0.3 %. About 8 fF of wiring on each gate (to VSS, VDD and OUT) divides the input a little more, and 51 fF that Magic extracts from IN to each gate beside the MIM device makes up part of it.
-- The input capacitance rises by 41 fF (31 %). Of that, 26.5 fF goes from IN to VSS. The two metal3 bottom plates on IN face the substrate, and their area alone gives 14 fF at the 12.4 aF/um^2 of Magic's technology file. The copy without this capacitor reads 147.1 fF at tt. The rest is the gate wiring, seen through the coupling.
-- The share of the bias resistors falls by 8 to 10 %. The 51 fF beside each MIM capacitor and the gate wiring add about 5 % to the capacitance that shunts the resistor's noise at the gate, and above the 50 kHz corner that noise goes as 1/C^2. The copy without the two IN to gate capacitors reads 0.80 % at tt.
+- gm falls and V* rises by about 0.5 %, and the noise at 12.5 MHz rises by about 0.4 %. The wiring on each gate (to VSS, VDD and OUT) divides the input a little more, and the capacitance that Magic extracts from IN to each gate beside the MIM device makes up part of it.
+- The input capacitance rises by 47 fF (36 %). On the earlier unit 26.5 fF of such a rise went from IN to VSS, because the two metal3 bottom plates on IN face the substrate (14 fF from their area alone at the 12.4 aF/um^2 of Magic's technology file). The rest is the gate wiring, seen through the coupling.
+- The share of the bias resistors falls by 14 %. The extra capacitance at the gate shunts the resistor's noise, and above the 50 kHz corner that noise goes as 1/C^2.
 
-The BB load in section Load on the BB nodes is counted with the schematic's 132 fF a unit. The extracted unit puts 31 % more on each node (174 fF a unit at tt).
+The BB load in section Load on the BB nodes is counted with the schematic's 132 fF a unit. The extracted unit puts about 36 % more on each node (177 fF a unit at tt).
 
 ## K constants
 
