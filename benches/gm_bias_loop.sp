@@ -20,7 +20,8 @@ gm_bias_loop: replica-loop bias of the Gm units with one unit held at VDD/2
 * CELL UNDER TEST
 vsupply supply 0 {supply}
 ibias supply ibias dc {ibias} pulse({ibias} {1.1*ibias} {step_time} 1n 1n 1 2)
-xbias ibias vbn vbp supply 0 gm_bias
+xbias ibias vbn vbp ro supply 0 gm_bias
+xreplica ro vbn vbp supply 0 gm_replica16
 
 * GM UNIT
 vsupply_unit supply_unit 0 {supply}
@@ -38,7 +39,8 @@ xunit_pmos drain_pmos gate_pmos supply_unit supply_unit sky130_fd_pr__pfet_01v8 
 * Both probes are zero at DC, so this copy sits at the same operating point.
 vsupply_open supply_open 0 {supply}
 ibias_open supply_open ibias_open {ibias}
-xopen ibias_open vbn_open vbp_open amplifier_open supply_open 0 gm_bias_core
+xopen ibias_open vbn_open vbp_open amplifier_open ro_open supply_open 0 gm_bias_open
+xreplica_open ro_open vbn_open vbp_open supply_open 0 gm_replica16
 vprobe vbp_open amplifier_open dc 0 ac 0
 iprobe 0 vbp_open dc 0 ac 0
 rgate_nmos_open vbn_open gate_nmos_open {gate_resistor}
@@ -67,7 +69,7 @@ xunit_pmos_ideal drain_pmos_ideal vbp_ideal supply_ideal supply_ideal sky130_fd_
 * Without these ngspice reaches the operating point only by gmin stepping.
 .nodeset v(vbp)={supply/2-0.21} v(vbp_open)={supply/2-0.21} v(amplifier_open)={supply/2-0.21}
 .nodeset v(vbp_ideal)={supply/2-0.21} v(ro_ideal)={supply/2}
-.nodeset v(xbias.xcore.ro)={supply/2} v(xopen.ro)={supply/2}
+.nodeset v(ro)={supply/2} v(ro_open)={supply/2}
 
 * VALUES FOR THE CONTROL BLOCK
 .csparam supply = {supply}
@@ -81,7 +83,7 @@ print supply ibias
 
 * OPERATING POINT
 op
-let ro_offset = v(xbias.xcore.ro) - supply/2
+let ro_offset = v(ro) - supply/2
 let vbn_dc = v(vbn)
 let vbp_dc = v(vbp)
 let unit_nmos = i(vnmos)

@@ -14,7 +14,8 @@ gm_bias_mismatch: DC load current of Gm units under the kit's mismatch models, o
 * CELL UNDER TEST
 vsupply supply 0 {supply}
 ibias supply ibias {ibias}
-xbias ibias vbn vbp supply 0 gm_bias
+xbias ibias vbn vbp ro supply 0 gm_bias
+xreplica ro vbn vbp supply 0 gm_replica16
 
 * GM UNITS
 * The kit divides each device's Vth draw by sqrt(l w mult). The common unit's mult is so
@@ -34,7 +35,7 @@ vpmos_common drain_pmos_common out 0
 xnmos_common drain_nmos_common gate_nmos 0 0 sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={no_mismatch}
 xpmos_common drain_pmos_common gate_pmos supply_unit supply_unit sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={no_mismatch}
 
-.nodeset v(vbp)={supply/2-0.21} v(xbias.xcore.ro)={supply/2}
+.nodeset v(vbp)={supply/2-0.21} v(ro)={supply/2}
 
 .csparam supply = {supply}
 
@@ -42,7 +43,7 @@ xpmos_common drain_pmos_common gate_pmos supply_unit supply_unit sky130_fd_pr__p
 set num_threads=1
 echo "gm_bias_mismatch: begin"
 op
-let ro_offset = v(xbias.xcore.ro) - supply/2
+let ro_offset = v(ro) - supply/2
 let vbn_dc = v(vbn)
 let vbp_dc = v(vbp)
 let own_nmos = i(vnmos_own)

@@ -10,13 +10,43 @@
 * The kit divides a device's Vth mismatch by sqrt(l w mult) and does not see m, so the
 * multi-finger devices below pass mult as well.
 
-.subckt gm_bias IBIAS VBN VBP VDD VSS
-xcore IBIAS VBN VBP VBP VDD VSS gm_bias_core
+* REPLICA
+* One unit inverter. The array cell places 16 of them among the Gm units, on RO, VBN
+* and VBP of gm_bias.
+.subckt gm_replica RO VBN VBP VDD VSS
+xnmos RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
+xpmos RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
+.ends gm_replica
+
+* The 16 replicas in parallel, for the benches only.
+.subckt gm_replica16 RO VBN VBP VDD VSS
+x01 RO VBN VBP VDD VSS gm_replica
+x02 RO VBN VBP VDD VSS gm_replica
+x03 RO VBN VBP VDD VSS gm_replica
+x04 RO VBN VBP VDD VSS gm_replica
+x05 RO VBN VBP VDD VSS gm_replica
+x06 RO VBN VBP VDD VSS gm_replica
+x07 RO VBN VBP VDD VSS gm_replica
+x08 RO VBN VBP VDD VSS gm_replica
+x09 RO VBN VBP VDD VSS gm_replica
+x10 RO VBN VBP VDD VSS gm_replica
+x11 RO VBN VBP VDD VSS gm_replica
+x12 RO VBN VBP VDD VSS gm_replica
+x13 RO VBN VBP VDD VSS gm_replica
+x14 RO VBN VBP VDD VSS gm_replica
+x15 RO VBN VBP VDD VSS gm_replica
+x16 RO VBN VBP VDD VSS gm_replica
+.ends gm_replica16
+
+* BIAS CELL
+* The layout's schematic: gm_bias_open with the amplifier's output on VBP.
+.subckt gm_bias IBIAS VBN VBP RO VDD VSS
+xopen IBIAS VBN VBP VBP RO VDD VSS gm_bias_open
 .ends gm_bias
 
-* gm_bias_core is the whole cell with the error amplifier's output on its own port,
-* so that the loop bench can open the loop there.
-.subckt gm_bias_core IBIAS VBN VBP AMPLIFIER VDD VSS
+* gm_bias_open has the error amplifier's output on its own port, so that the loop
+* bench can open the loop there.
+.subckt gm_bias_open IBIAS VBN VBP AMPLIFIER RO VDD VSS
 
 * NMOS DIODE
 * One unit finger, so a unit's nmos carries gm_unit_fingers times IBIAS (1:4). VBN
@@ -24,40 +54,6 @@ xcore IBIAS VBN VBP VBP VDD VSS gm_bias_core
 * gate capacitance on VBN low-passes the diode's noise.
 xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m=1
 xfilter IBIAS VBN VSS sky130_fd_pr__res_high_po_0p69 l=44
-
-* REPLICA, 16 unit inverters
-xreplica_nmos_01 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_01 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_02 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_02 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_03 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_03 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_04 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_04 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_05 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_05 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_06 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_06 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_07 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_07 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_08 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_08 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_09 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_09 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_10 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_10 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_11 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_11 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_12 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_12 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_13 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_13 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_14 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_14 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_15 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_15 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_nmos_16 RO VBN VSS VSS sky130_fd_pr__nfet_01v8 w={gm_unit_nmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
-xreplica_pmos_16 RO VBP VDD VDD sky130_fd_pr__pfet_01v8 w={gm_unit_pmos_finger} l={gm_unit_length} m={gm_unit_fingers} mult={gm_unit_fingers}
 
 * VDD/2 REFERENCE, eight equal p+ poly segments of 21 kohm
 xdivider_1 VDD divider_1 VSS sky130_fd_pr__res_high_po_0p69 l=44
@@ -81,4 +77,4 @@ xload_out AMPLIFIER mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 m=1
 * COMPENSATION
 * Miller capacitor across the replica, bottom plate on the low-impedance RO.
 xcompensation VBP RO sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=1
-.ends gm_bias_core
+.ends gm_bias_open
