@@ -18,6 +18,7 @@ namespace eval ::pip::k {
         res       sky130_fd_pr__res_high_po_5p73
         mim       sky130_fd_pr__cap_mim_m3_1
         xres      sky130_fd_pr__res_xhigh_po_0p35
+        hres      sky130_fd_pr__res_high_po_0p69
     }
 
     array set rule {
@@ -75,6 +76,14 @@ namespace eval ::pip::k {
         xres_lmax       60.0
         gm_gap          3.0
         capm_m3         2.0     ;# unrelated metal 3 kept from a MIM capacitor, capm.11 is 1.34
+    }
+
+    # high_po segments at 0.69 um, for matched chains
+    array set rule {
+        hres_w          0.69
+        hres_space      0.48
+        hres_lmin       0.5
+        hres_lmax       60.0
     }
 }
 

@@ -1,6 +1,7 @@
 # Equal poly segments in parallel or in series, in a p guard ring.
 
-# Kinds: res (p+ poly, sized by -ohms) and xres (xhigh_po, by -segments and -l)
+# Kinds: res (p+ poly, sized by -ohms), and hres (high_po 0.69) and xres (xhigh_po),
+# both sized by -segments and -l
 proc pip::res_rule {name {kind res}} {
     return [rule ${kind}_$name]
 }
@@ -89,8 +90,8 @@ proc pip::res_array {args} {
     set opts [getargs pip::res_array {ohms 0 name "" kind res segments 0 l 0} $args]
     kit
     dict with opts {}
-    if {$kind ni {res xres}} {
-        error "pip::res_array: -kind must be res or xres, got '$kind'"
+    if {$kind ni {res hres xres}} {
+        error "pip::res_array: -kind must be res, hres or xres, got '$kind'"
     }
     if {$kind eq "res"} {
         if {$segments != 0 || $l != 0} {
@@ -101,16 +102,16 @@ proc pip::res_array {args} {
         if {$name eq ""} {set name [string map {. p} "pip_res_array_r$ohms"]}
     } else {
         if {$ohms != 0} {
-            error "pip::res_array: -kind xres is sized by -segments and -l, not -ohms"
+            error "pip::res_array: -kind $kind is sized by -segments and -l, not -ohms"
         }
         need_int pip::res_array segments $segments 1
         set lmin [res_rule lmin $kind]
         set lmax [res_rule lmax $kind]
         if {$l < $lmin - 1e-9 || $l > $lmax + 1e-9} {
-            error "pip::res_array: -l $l is outside $lmin to $lmax um for -kind xres"
+            error "pip::res_array: -l $l is outside $lmin to $lmax um for -kind $kind"
         }
         set mode series
-        if {$name eq ""} {set name "pip_res_array_x${segments}"}
+        if {$name eq ""} {set name "pip_res_array_[string index $kind 0]${segments}"}
     }
 
     set device [generate [k::generator $kind] l $l m 1 nx 1 guard 0]
@@ -138,7 +139,8 @@ proc pip::res_array {args} {
         lappend pads $pad
     }
 
-    # straps and terminals
+    # straps and terminals; links are the metal 1 joints of a chain, n1 first
+    set links {}
     set first [lindex $pads 0]
     set last [lindex $pads end]
     if {$mode eq "parallel"} {
@@ -155,6 +157,7 @@ proc pip::res_array {args} {
             lassign [dict get [lindex $pads $i] $end] x1 y1
             lassign [lrange [dict get [lindex $pads [expr {$i + 1}]] $end] 2 3] x2 y2
             paint m1 $x1 $y1 $x2 $y2
+            lappend links [list $x1 $y1 $x2 $y2]
         }
         dict set terminals P [dict get $first top]
         dict set terminals N [dict get $last [expr {$segments % 2 ? "bottom" : "top"}]]
@@ -198,7 +201,7 @@ proc pip::res_array {args} {
     return [dict create name $name ohms $ohms mode $mode segments $segments l $l \
                 w [res_rule w $kind] ring [list $rx1 $ry1 $rx2 $ry2] \
                 outline [lmap value [ring_outline p $width $height] {grid $value}] terminals $terminals \
-                devices [res_array_devices $mode $segments $l $kind]]
+                links $links devices [res_array_devices $mode $segments $l $kind]]
 }
 
 # Grid cell: a resistor array written out with its views and netlist.
