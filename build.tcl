@@ -34,9 +34,10 @@ proc build_all {} {
         pip::mixcore_cell -size $size
     }
 
-    # GM UNIT AND REPLICA
+    # GM UNIT, REPLICA AND BIAS
     pip::gm_unit_cell
     pip::gm_replica_cell
+    pip::gm_bias_cell
 }
 
 if {[catch build_all message]} {

@@ -20,4 +20,33 @@ test kit-magic-1 {inside Magic the kit follows the loaded technology} -body {
     regexp -inline {KIT \S+} $output
 } -result {{KIT sky130}}
 
+# The array cell runs these ports up on metal 4, so each must reach the top edge.
+test bias-1 {the bias cell's ports are 2 um metal 4 squares on its top edge, in port order, 3 um apart} -setup {
+    set out [makeDirectory bias1_out]
+} -body {
+    run_magic "set pip::out [list $out]\npip::gm_bias_cell"
+    set channel [open [file join $out sky130 mag gm_bias.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set top -1e9
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {$layer ne "checkpaint" && [regexp {^rect \S+ \S+ \S+ (-?\d+)$} $line -> y2]} {
+            set top [expr {max($top, $y2)}]
+        }
+    }
+    set result {}
+    set right -1e9
+    foreach line $lines {
+        if {![regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 net]} continue
+        lappend result $net $layer [expr {$y2 == $top}] [expr {($x2 - $x1) * 0.005 >= 2.0 && ($y2 - $y1) * 0.005 >= 2.0}] \
+            [expr {($x1 - $right) * 0.005 >= 3.0}]
+        set right $x2
+    }
+    set result
+} -cleanup {
+    removeDirectory bias1_out
+} -result {IBIAS metal4 1 1 1 VBN metal4 1 1 1 VBP metal4 1 1 1 RO metal4 1 1 1 VDD metal4 1 1 1 VSS metal4 1 1 1}
+
 cleanupTests

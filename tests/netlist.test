@@ -64,4 +64,11 @@ test netlist-9 {the hand-written mixer-core schematics list the ports in the lab
     }
 } -result {1 1}
 
+test netlist-10 {the bias schematic lists its ports in the labelled order} -body {
+    set channel [open [file join $::root cells gm_bias.spice]]
+    set header [lsearch -inline -regexp [split [read $channel] \n] {^\.subckt gm_bias }]
+    close $channel
+    expr {[lrange $header 2 end] eq [pip::gm_bias_ports]}
+} -result 1
+
 cleanupTests
