@@ -90,22 +90,23 @@ proc pip::gm_bias {args} {
     set load_drain_x [expr {($x1 + $x2) / 2.0}]
     set load_drain_y [expr {($y1 + $y2) / 2.0}]
     set well [expr {[rule nwell_w] / 2.0}]
-    set half [expr {[rule ring_w] / 2.0}]
+    set rim 0.115                               ;# ring metal 1 past its centre line
 
     # FLOORPLAN
     # Left to right: filter, diode over tail, the amplifier under the capacitor, divider.
-    # Ports sit on the top edge at a pitch of 5.2 um, and the columns are spread to match.
+    # Each port rises straight from its net, so the columns are spread until the ports,
+    # 2 um wide, keep 3 um between them.
     set pitch 5.2
     set gap 1.5
-    set nfet_x [grid [expr {max($fx2 + $gap + 0.115 - $nrx1, $filter_x + $pitch - $gate_x)}]]
-    set column_x [grid [expr {$nfet_x + $nrx2 + 0.115 + $gap - $cx1}]]
+    set nfet_x [grid [expr {max($fx2 + $gap + $rim - $nrx1, $filter_x + $pitch - $gate_x)}]]
+    set column_x [grid [expr {$nfet_x + $nrx2 + $rim + $gap - $cx1}]]
     set ro_x [expr {$column_x + $bx1 + 1.0}]
     lassign [dict get $chain terminals P] x1 y1 x2 y2
     set chain_x [grid [expr {max($column_x + $cx2 + $gap - [lindex [dict get $chain outline] 0], \
                                  $ro_x + $pitch - ($x1 + $x2) / 2.0)}]]
     set cap_y [grid [expr {$fy2 - $cy2}]]
-    set pair_y [grid [expr {$cap_y + $cy1 - 2.0 - $pry2 - 0.115}]]
-    set load_y [grid [expr {$pair_y + $pry1 - 0.115 - 1.3 - $well - $lry2}]]
+    set pair_y [grid [expr {$cap_y + $cy1 - 2.0 - $pry2 - $rim}]]
+    set load_y [grid [expr {$pair_y + $pry1 - $rim - 1.3 - $well - $lry2}]]
     set diode_y [grid [expr {$top_y - $gate_y}]]
     set tail_y [grid [expr {$pair_y - $drain_y}]]
 
