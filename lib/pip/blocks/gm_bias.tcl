@@ -139,14 +139,13 @@ proc pip::gm_bias {args} {
 
     # IBIAS: filter top to the diode's gate and drain
     via_stack m2 m4 $filter_x $top_y
-    set x [expr {$nfet_x + $gate_x}]
-    via_stack m1 m3 $x $top_y
+    set vbn_x [expr {$nfet_x + $gate_x}]
+    via_stack m1 m3 $vbn_x $top_y
     paint m3 $filter_x [expr {$top_y - 0.3}] [expr {$nfet_x + $drain_x + 0.3}] [expr {$top_y + 0.3}]
     riser m2 m3 [expr {$nfet_x + $drain_x}] [expr {$diode_y + $drain_y}] $top_y
     paint m4 [expr {$filter_x - 0.3}] $top_y [expr {$filter_x + 0.3}] $top
 
     # VBN: down the nfet column from the port to the tail gate and the filter bottom
-    set vbn_x $x
     via_stack m1 m4 $vbn_x [expr {$tail_y + $gate_y}]
     paint m4 [expr {$vbn_x - 0.3}] $bottom_y [expr {$vbn_x + 0.3}] $top
     via_stack m3 m4 $vbn_x $bottom_y
@@ -192,7 +191,7 @@ proc pip::gm_bias {args} {
     via_stack m1 m3 [expr {$column_x + $reference_x}] $y
     paint m3 [expr {$column_x + $reference_x}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
-    # VDD: divider top down to a bar along the load rings
+    # VDD: divider's first terminal down to a bar along the load rings
     lassign [dict get $chain terminals P] x1 y1 x2 y2
     set vdd_x [expr {$chain_x + ($x1 + $x2) / 2.0}]
     set y [expr {$load_y + $lry1}]
@@ -205,7 +204,7 @@ proc pip::gm_bias {args} {
     }
     paint m3 [expr {$mirror_x + ($lrx1 + $lrx2) / 2.0}] [expr {$y - 0.3}] $vdd_x [expr {$y + 0.3}]
 
-    # VSS: divider bottom end down to a bar along the resistor rings, nfet rings bridged on metal 1
+    # VSS: divider's last terminal down to a bar along the resistor rings, nfet rings bridged on metal 1
     lassign [dict get $chain terminals N] x1 y1 x2 y2
     set vss_x [expr {$chain_x + ($x1 + $x2) / 2.0}]
     set y $fry1
