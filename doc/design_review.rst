@@ -101,7 +101,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - The replica's own nmos-pmos offset is common to every Gm unit. In weak inversion 1 mV moves a unit's current by about 2.7 %; with 10 by 0.5 um devices and about 5 mV um of Pelgrom coefficient (an estimate) that is about 8.6 % at one sigma, about 0.39 mA into the VDD/2 loads at 4.5 mA of unit current, which the bench's ideal loads absorb.
      - major
      - The replica is a common-centroid array of at least 16 unit inverters placed among the units; the largest load current over the mismatch samples is printed against a datasheet limit.
-     - Schematic only: the replica in ``cells/gm_bias.spice`` is 16 unit inverters, and ``sh benches/gm_bias_mismatch.sh`` under tt_mm reads at most 292 nA into the load for one unit over 20 samples, sigma 157 nA (``doc/gm_bias_sky130.md``). The gm bench holds one replica that matches the unit exactly, so its own load current only shows that its loop closes. Not drawn (``todo:cell:gm``); rule carried by ``todo:case:t3_replica_array``, and written into the replica's description when it is drawn.
+     - Schematic only: the benches hold the replica as ``gm_replica16`` of ``cells/gm_bias.spice``, 16 unit inverters beside the drawn bias cell ``gm_bias``, and ``sh benches/gm_bias_mismatch.sh`` under tt_mm reads at most 379 nA into the load for one unit over 20 samples, sigma 160 nA (``doc/gm_bias_sky130.md``). The gm bench holds one replica that matches the unit exactly, so its own load current only shows that its loop closes. Not drawn (``todo:cell:gm``); rule carried by ``todo:case:t3_replica_array``, and written into the replica's description when it is drawn.
    * - T4
      - Switch k's noise reaches only BB_k. On I with 5:7:5 the switch noise weighs 2 x 49 + 4 x 25 = 198 units; eight times one switch gives 392 from BB0, 200 from BB1 and 0 from BB2, so a part at 10.0 dB reads 12.0 or 6.1 dB.
      - major

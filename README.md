@@ -45,16 +45,17 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 | `pip::switch_array -units -w -l -dummies` | one nfet of interdigitated fingers with shorted dummy fingers at both ends, in a p guard ring | A B G VSS |
 | `pip::cc_pair -pattern ABBA\|ABAB -units -w -l -dummies` | two nfets A and B in one row, their units in the order of the pattern repeated, with shorted dummy fingers at both ends, in a p guard ring | DA DB GA GB S VSS |
 | `pip::mirror -ratio 1:N -w -l -dummies` | an nfet mirror: one diode-connected input unit in the middle of N output units, with shorted dummy fingers at both ends, in a p guard ring | IN OUT VSS |
-| `pip::res_array -ohms` or `-kind xres -segments -l` | equal poly segments in a p guard ring: p+ poly in parallel or in series sized by value, or a series chain of xhigh_po segments | P N VSS |
+| `pip::res_array -ohms`, or `-kind hres\|xres -segments -l` | equal poly segments in a p guard ring: p+ poly in parallel or in series sized by value, or a series chain of res_high_po_0p69 (hres) or res_xhigh_po_0p35 (xres) segments | P N VSS |
 | `pip::guard_ring -type p\|n` | a closed tap ring (p: substrate, VSS; n: well, VDD) round a box | |
 | `pip::mixcore -size N` | the mixer core: eight switches, BB capacitors and Rp | RF LO0..LO7 BB0..BB7 VSS |
 | `pip::gm_unit` | one Gm unit after `cells/gm_unit.spice`: the nfet in a p ring, the pfet in an n well and n ring, two 24 x 24 um MIM capacitors from IN, two chains of eight res_xhigh_po_0p35 segments from VBN and VBP to the gates; ports on metal 4 at the bottom edge | IN OUT VBN VBP VDD VSS |
 | `pip::gm_replica` | one replica inverter of the Gm bias: the unit's fets with their gates on VBN and VBP | RO VBN VBP VDD VSS |
+| `pip::gm_bias` | the bias of the Gm units after `cells/gm_bias.spice`, without the replica inverters: IBIAS diode and filter segment, VDD/2 divider, error amplifier and Miller capacitor | IBIAS VBN VBP RO VDD VSS |
 | `pip::gm_array -a -b -size` | the Gm units of one weight set (a:b:a times the size on each BB node) with 16 replicas and the bias cell | BB0..BB7 IP IN QP QN IBIAS VDD VSS |
 
 In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a source strip at each side, so neighbouring units share their sources in one diffusion. The `-units` of `cc_pair` counts the units of each device and must be even, since each pattern holds two units of each: ABBA with 2 units draws A, B, B, A, four fingers to each device. A mirror of 1:N has one input unit and N output units. With one finger a letter, A and B could not alternate on a shared diffusion, and the mirror's input could not sit between outputs.
 
-The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; and `gm_unit`, checked against `cells/gm_unit.spice`.
+The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; and `gm_unit` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`.
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
 
@@ -70,6 +71,6 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `bb_pole` (no row, in `benches/probes/`) | both mixer cores | the baseband pole of each |
 | `gm` (no row) | `gm_unit` with ideal bias, on the schematic through `benches/gm.sh` and `size.tcl`, or extracted under `signoff sim` | unit currents, load current, gm, V*, input capacitance, noise at 12.5 and 2 MHz |
 | `hrr_window` (no row, in `benches/probes/`) | `mixcore_s5` with ideal weights after the FFT | HRR in an 80 ns and a 640 ns window, with the droop taken out |
-| `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
-| `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` under tt_mm, one seed a run | the largest load current of a unit over the samples |
+| `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` and `gm_replica16` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
+| `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` and `gm_replica16` under tt_mm, one seed a run | the largest load current of a unit over the samples |
 
