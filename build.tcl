@@ -38,6 +38,9 @@ proc build_all {} {
     pip::gm_unit_cell
     pip::gm_replica_cell
     pip::gm_bias_cell
+
+    # GM UNITS OF ONE WEIGHT SET
+    pip::gm_array_cell -a 5 -b 7 -size 1
 }
 
 if {[catch build_all message]} {

@@ -341,6 +341,7 @@ proc pip::gm_array {args} {
     kit
     foreach key {a b size} {need_int pip::gm_array $key [set $key] 1}
     if {$name eq ""} {set name gm_s$size}
+    dict set opts name $name
     set ports [gm_array_ports]
     set gap [rule gm_gap]
     set space 1.0

@@ -227,8 +227,10 @@ proc pip::gm_bias {args} {
         incr index
         paint m4 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
         label $net m4 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top $index
+        dict set points $net [list $x $top]
     }
 
+    dict set opts ports $points
     dict set opts params $params
     dict set opts devices [gm_bias_devices $params]
     return $opts
