@@ -27,6 +27,9 @@ vqn qn 0 {vdd/2}
 
 xdut bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ip in qp qn ibias vdd 0 gm_s1
 
+* A guess at the bias nets spares the operating point a gmin search on the extracted array.
+.nodeset v(xdut.vbn)=0.64 v(xdut.vbp)={0.4*vdd} v(xdut.ro)={vdd/2}
+
 .csparam baseband = {baseband}
 
 .control
@@ -54,7 +57,7 @@ print load_ip load_in load_qp load_qn load_max supply_current power
 foreach harmonic 1 3 5
   foreach node 1 2 3 4 5 6 7
     let phase = -45*$harmonic*$node
-    alter @vbb$node[acphase] = phase
+    alter vbb$node acphase = $&phase
   end
   ac lin 1 $baseband $baseband
   let output = mag(i(vip) - i(vin))

@@ -315,16 +315,18 @@ proc pip::gm_node_outputs {node a b} {
 
 # Channel tracks under a row, bottom up, with their widths in um
 proc pip::gm_tracks {} {
-    return {VSS 3.0 VDD 3.0 VBN 1.0 VBP 1.0 RO 1.0 BB 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0 IBIAS 1.0}
+    return {VSS 8.0 VDD 8.0 VBN 1.0 VBP 1.0 RO 1.0 BB 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0 IBIAS 1.0}
 }
 
 proc pip::gm_array_ports {} {
     return {BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 IP IN QP QN IBIAS VDD VSS}
 }
 
-# Track nets that run up the left side of the array; the supplies also run up the right.
+# Track nets that run up the left side of the array, with their widths in um. A unit's
+# current moves 2.7 % a millivolt of supply drop, so the supply spines are wide and fed at
+# mid-height, where their pins are.
 proc pip::gm_spines {} {
-    return {VSS 3.0 VDD 3.0 VBN 1.0 VBP 1.0 RO 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0}
+    return {VSS 40.0 VDD 40.0 VBN 1.0 VBP 1.0 RO 1.0 IP 1.0 IN 1.0 QP 1.0 QN 1.0}
 }
 
 # Metal 4 from a cell's port down or up to its track, with a via onto the track
@@ -383,7 +385,7 @@ proc pip::gm_array {args} {
     }
     set inner [grid [expr {$longest / 2.0 + $gap}]]
 
-    # SPINES: outwards from the rows on the left, supplies again on the right
+    # SPINES: outwards from the rows on the left
     set x [expr {-$inner - $gap}]
     foreach {net w} [gm_spines] {
         dict set left $net [grid [expr {$x - $w / 2.0}]]
@@ -391,12 +393,6 @@ proc pip::gm_array {args} {
         set x [expr {$x - $w - 2 * $space}]
     }
     set pin_x [grid [expr {$x - $gap}]]
-    set x [expr {$inner + $gap}]
-    foreach net {VSS VDD} {
-        set w [dict get $spine_w $net]
-        dict set right $net [grid [expr {$x + $w / 2.0}]]
-        set x [expr {$x + $w + 2 * $space}]
-    }
 
     new_cell $name
 
@@ -423,12 +419,7 @@ proc pip::gm_array {args} {
             } else {
                 set x1 [expr {[dict get $left $net] - [dict get $spine_w $net] / 2.0}]
             }
-            if {$net in {VSS VDD}} {
-                set x2 [expr {[dict get $right $net] + [dict get $spine_w $net] / 2.0}]
-            } else {
-                set x2 $inner
-            }
-            paint m3 $x1 [expr {$ty - $w2}] $x2 [expr {$ty + $w2}]
+            paint m3 $x1 [expr {$ty - $w2}] $inner [expr {$ty + $w2}]
         }
         set tracks($node) $track
 
@@ -456,9 +447,12 @@ proc pip::gm_array {args} {
         }
 
         # spines onto the tracks, BB pin at the left end
-        foreach side {left right} {
-            dict for {net sx} [set $side] {via_stack m3 m4 $sx [dict get $track $net]}
+        dict for {net sx} $left {
+            set w2 [expr {min([dict get $spine_w $net], [dict get $track_w $net]) / 2.0 - [rule via_edge]}]
+            set ty [dict get $track $net]
+            via_plate m3 m4 [expr {$sx - $w2}] [expr {$ty - $w2}] [expr {$sx + $w2}] [expr {$ty + $w2}]
         }
+        if {$node == 4} {set middle [dict get $track VDD]}
         set ty [dict get $track BB]
         label BB$node m3 $pin_x [expr {$ty - 0.5}] [expr {$pin_x + 0.4}] [expr {$ty + 0.5}] \
             [expr {[lsearch $ports BB$node] + 1}]
@@ -475,18 +469,22 @@ proc pip::gm_array {args} {
     label IBIAS m3 $pin_x [expr {$ty - 0.5}] [expr {$pin_x + 0.4}] [expr {$ty + 0.5}] \
         [expr {[lsearch $ports IBIAS] + 1}]
 
-    # spines from channel 0 up past the top row, pins at the top
-    set low [expr {[dict get $tracks(0) VSS] - 1.5}]
+    # spines from channel 0 up past the top row; supply pins at channel 4, the rest at the top
+    set low [expr {[dict get $tracks(0) VSS] - 4.5}]
     set top [grid [expr {$foot + 1.0}]]
-    foreach side {left right} {
-        dict for {net sx} [set $side] {
-            set w2 [expr {[dict get $spine_w $net] / 2.0}]
-            paint m4 [expr {$sx - $w2}] $low [expr {$sx + $w2}] $top
-            if {$side eq "left" && $net in $ports} {
-                label $net m4 [expr {$sx - $w2}] [expr {$top - 0.4}] [expr {$sx + $w2}] $top \
-                    [expr {[lsearch $ports $net] + 1}]
-            }
-        }
+    dict for {net sx} $left {
+        set w2 [expr {[dict get $spine_w $net] / 2.0}]
+        paint m4 [expr {$sx - $w2}] $low [expr {$sx + $w2}] $top
+        if {$net ni $ports} continue
+        set y [expr {$net in {VSS VDD} ? $middle : $top - 0.2}]
+        label $net m4 [expr {$sx - $w2}] [expr {$y - 0.2}] [expr {$sx + $w2}] [expr {$y + 0.2}] \
+            [expr {[lsearch $ports $net] + 1}]
+    }
+
+    # names for the bias nets, so that a bench can reach them
+    foreach net {VBN VBP RO} {
+        set ty [dict get $tracks(0) $net]
+        label $net m3 [expr {$inner - 1.4}] [expr {$ty - 0.2}] [expr {$inner - 1.0}] [expr {$ty + 0.2}]
     }
 
     dict set opts devices $instances
