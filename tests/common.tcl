@@ -29,6 +29,31 @@ proc ngspice_figures {deck names {seconds 300}} {
     return $values
 }
 
+# A bench deck with the kit's tt models, 1.8 V and 27 C in place of what signoff supplies,
+# and the named cells from their hand-written schematics, or from the files given.
+proc bench_on_schematic {bench names cells {seconds 900} {files {}}} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set text "[file tail $bench] on the schematic
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.temp 27
+"
+    foreach cell $cells {
+        lappend files [file join $::root cells $cell.spice]
+    }
+    foreach file $files {
+        append text ".include $file\n"
+    }
+    append text [string map [list {$ROOT} $::root] [join $lines \n]]
+    set name [file tail $bench].sp
+    set deck [makeFile $text $name]
+    set values [ngspice_figures $deck $names $seconds]
+    removeFile $name
+    return $values
+}
+
 proc ngspice_figure {deck name} {
     return [dict get [ngspice_figures $deck [list $name]] $name]
 }

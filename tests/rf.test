@@ -1,24 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # BENCH ON THE SCHEMATIC
-# A bench deck with the kit's tt models, 1.8 V and 27 C in place of what signoff supplies,
-# and both mixer cores from their hand-written schematics.
 proc schematic_run {bench names} {
-    set channel [open [file join $::root benches $bench.sp]]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set text "[file tail $bench] on the schematic
-.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd = 1.8
-.temp 27
-.include [file join $::root cells mixcore_s1.spice]
-.include [file join $::root cells mixcore_s5.spice]
-[string map [list {$ROOT} $::root] [join $lines \n]]"
-    set name [file tail $bench].sp
-    set deck [makeFile $text $name]
-    set values [ngspice_figures $deck $names 900]
-    removeFile $name
-    return $values
+    return [bench_on_schematic $bench $names {mixcore_s1 mixcore_s5}]
 }
 
 proc rf_max_250_schematic {} {

@@ -104,6 +104,14 @@ proc pip::gm_tie {x0 y0 strap ringx} {
     via_stack m1 m2 $ringx $y
 }
 
+# The unit's nfet in a p ring and pfet in an n ring, as cells <name>_nfet and <name>_pfet
+proc pip::gm_fets {name params} {
+    dict with params {}
+    set nfet [switch_array -units $fingers -w $w -l $l -dummies 0 -name ${name}_nfet]
+    set pfet [gm_pfet ${name}_pfet $w $l $fingers]
+    return [list $nfet $pfet]
+}
+
 # Both fets placed: drains down on metal 3 to a bar below the rings, sources out to their
 # rings, and the points where the OUT, VSS and VDD stubs leave for the bottom edge.
 proc pip::gm_inverter {nfet nx0 ny0 pfet px0 py0 out_x} {
@@ -155,9 +163,7 @@ proc pip::gm_unit {args} {
     set gap [rule gm_gap]
 
     # PARTS
-    set nfet [switch_array -units [dict get $params fingers] -w [dict get $params w] \
-                  -l [dict get $params l] -dummies 0 -name ${name}_nfet]
-    set pfet [gm_pfet ${name}_pfet [dict get $params w] [dict get $params l] [dict get $params fingers]]
+    lassign [gm_fets $name $params] nfet pfet
     set res [res_array -kind xres -segments [dict get $params res_segments] \
                  -l [dict get $params res_l] -name ${name}_res]
     set cap [generate [k::generator mim] w [dict get $params cap_w] l [dict get $params cap_l] \
@@ -244,9 +250,7 @@ proc pip::gm_replica {args} {
     set ports [gm_replica_ports]
     set gap [rule gm_gap]
 
-    set nfet [switch_array -units [dict get $params fingers] -w [dict get $params w] \
-                  -l [dict get $params l] -dummies 0 -name ${name}_nfet]
-    set pfet [gm_pfet ${name}_pfet [dict get $params w] [dict get $params l] [dict get $params fingers]]
+    lassign [gm_fets $name $params] nfet pfet
     lassign [dict get $nfet ring] nrx1 nry1 nrx2 nry2
     lassign [dict get $pfet ring] prx1 pry1 prx2 pry2
 
