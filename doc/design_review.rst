@@ -26,7 +26,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Series current sources leave no headroom for the Gm inverter on SKY130.
      - critical
      - No series source on SKY130; the inverter's current is set through its gate.
-     - ``cells/gm_unit.spice`` has no series source: an inverter of 4 x 5.5 um nfet and pfet at L 0.55 um whose current is set through its AC-coupled gates. The gm bench reads 19.6 to 20.1 uA in both devices at every corner (``doc/gm_sky130.md``), and ``cells/gm_bias.spice`` sets VBN and VBP with no series source either (``doc/gm_bias_sky130.md``). The drawn Gm cell is not built (``todo:cell:gm``). S1 below refines the fix.
+     - ``cells/gm_unit.spice`` has no series source: an inverter of 4 x 5.5 um nfet and pfet at L 0.55 um whose current is set through its AC-coupled gates. The gm bench reads 19.6 to 20.1 uA in both devices at every corner (``doc/gm_sky130.md``), and ``cells/gm_bias.spice`` sets VBN and VBP with no series source either (``doc/gm_bias_sky130.md``). The drawn array ``gm_s1`` (68 units, 16 replicas and ``gm_bias``) passes drc, lvs, pex and lef in ``signoff run signoff/frontend_sky130.toml``, and its bench ``gm_array`` on the extraction reads 1.67 to 1.71 mA of supply current at the three corners with no series source anywhere (``doc/gm_array_sky130.md``). S1 below refines the fix.
    * - R4
      - The locked rows need about ten times the CPU budget of the first plan.
      - critical
@@ -61,7 +61,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - One shared gate cannot both set the inverter current and balance it. With the output held at VDD/2 the balanced current is 10.6 uA at ss_hot and 32.9 uA at ff_cold (3.1 times). A replica that forces IBIAS through the nmos leaves -12.8 uA and +22.5 uA for the load (``benches/probes/gm_bias.sh``, unit of 10 um nfet and pfet at L 0.5 um, IBIAS 4.8 uA).
      - critical
      - On SKY130 the nmos and pmos gates are AC-coupled apart. The nmos is biased from the IBIAS mirror and the pmos from a replica loop that holds the replica output at VDD/2. The same probe shows 19.5 to 19.9 uA in both devices at every corner with under 0.1 nA into the load.
-     - The schematic unit and its bench: ``cells/gm_unit.spice`` with the gates AC-coupled apart, and ``benches/gm.sh``, which biases VBN from IBIAS and VBP from an ideal replica loop and prints the load current at every corner (-0.07 to -0.08 nA, ``doc/gm_sky130.md``). The bias cell's own loop, ``sh benches/gm_bias_loop.sh`` on ``cells/gm_bias.spice``, reads 5.1 to 7.6 nA into the load and a phase margin of 75.6 to 77.7 degrees at the three corners (``doc/gm_bias_sky130.md``). The drawn Gm cell is not built; rule carried by ``todo:case:s1_gm_bias``.
+     - The schematic unit and its bench: ``cells/gm_unit.spice`` with the gates AC-coupled apart, and ``benches/gm.sh``, which biases VBN from IBIAS and VBP from an ideal replica loop and prints the load current at every corner (-0.07 to -0.08 nA, ``doc/gm_sky130.md``). The bias cell's own loop, ``sh benches/gm_bias_loop.sh`` on ``cells/gm_bias.spice``, reads 5.1 to 7.6 nA into the load and a phase margin of 75.6 to 77.7 degrees at the three corners (``doc/gm_bias_sky130.md``). The drawn array ``gm_s1`` holds this bias, and its bench ``gm_array`` prints the DC current into each of the four output holders at every corner: 101, 129 and 87 nA for 17 units at tt, ss_hot and ff_cold on the extraction (``doc/gm_array_sky130.md``).
    * - S2
      - The rule that Rsw stays above 50 ohm is said to cause the NF and power conflict. On measured figures the 15 um switch (74.7 ohm at ss_hot, not 81) leaves F_Gm 1.69 and 7.2 to 10.8 mW at ff_cold, and a 30 um switch leaves F_Gm 4.09 and 5.8 to 7.3 mW (``benches/probes/rsw.sh``). Rp rises 16.5 % at ss_hot, not 11 %.
      - major
@@ -101,7 +101,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - The replica's own nmos-pmos offset is common to every Gm unit. In weak inversion 1 mV moves a unit's current by about 2.7 %; with 10 by 0.5 um devices and about 5 mV um of Pelgrom coefficient (an estimate) that is about 8.6 % at one sigma, about 0.39 mA into the VDD/2 loads at 4.5 mA of unit current, which the bench's ideal loads absorb.
      - major
      - The replica is a common-centroid array of at least 16 unit inverters placed among the units; the largest load current over the mismatch samples is printed against a datasheet limit.
-     - Schematic only: the benches hold the replica as ``gm_replica16`` of ``cells/gm_bias.spice``, 16 unit inverters beside the drawn bias cell ``gm_bias``, and ``sh benches/gm_bias_mismatch.sh`` under tt_mm reads at most 379 nA into the load for one unit over 20 samples, sigma 160 nA (``doc/gm_bias_sky130.md``). The gm bench holds one replica that matches the unit exactly, so its own load current only shows that its loop closes. Not drawn (``todo:cell:gm``); rule carried by ``todo:case:t3_replica_array``, and written into the replica's description when it is drawn.
+     - ``gm_s1`` places the 16 replica inverters (``gm_replica``) at both ends of the eight rows of units, so that their centroid is the array's centre. Its bench ``gm_array`` prints the largest DC into the four output holders (``load_max``). On the array extracted with wire resistance, 19 samples at tt under the kit's mismatch read at most 13.2 uA (mean 4.7, sigma 2.7 uA) against the datasheet's 20 uA (``doc/gm_array_sky130.md``). The schematic bias bench ``sh benches/gm_bias_mismatch.sh`` reads at most 379 nA for one unit over 20 samples (``doc/gm_bias_sky130.md``). One sample of the array reached two operating points, which is not resolved.
    * - T4
      - Switch k's noise reaches only BB_k. On I with 5:7:5 the switch noise weighs 2 x 49 + 4 x 25 = 198 units; eight times one switch gives 392 from BB0, 200 from BB1 and 0 from BB2, so a part at 10.0 dB reads 12.0 or 6.1 dB.
      - major

@@ -55,7 +55,7 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 
 In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a source strip at each side, so neighbouring units share their sources in one diffusion. The `-units` of `cc_pair` counts the units of each device and must be even, since each pattern holds two units of each: ABBA with 2 units draws A, B, B, A, four fingers to each device. A mirror of 1:N has one input unit and N output units. With one finger a letter, A and B could not alternate on a shared diffusion, and the mirror's input could not sit between outputs.
 
-The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; and `gm_unit` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`.
+The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice` and extracted with wire resistance.
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
 
@@ -71,6 +71,7 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `bb_pole` (no row, in `benches/probes/`) | both mixer cores | the baseband pole of each |
 | `gm` (no row) | `gm_unit` with ideal bias, on the schematic through `benches/gm.sh` and `size.tcl`, or extracted under `signoff sim` | unit currents, load current, gm, V*, input capacitance, noise at 12.5 and 2 MHz |
 | `hrr_window` (no row, in `benches/probes/`) | `mixcore_s5` with ideal weights after the FFT | HRR in an 80 ns and a 640 ns window, with the droop taken out |
+| `gm_array` (no row) | `gm_s1` with ideal IBIAS, BB sources and output holders | DC into each output holder and the largest, supply current and power, gm to I and Q, HRR3 and HRR5 of the weights on I and Q |
 | `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` and `gm_replica16` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
 | `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` and `gm_replica16` under tt_mm, one seed a run | the largest load current of a unit over the samples |
 

@@ -126,6 +126,10 @@ The gm bench holds the extracted `gm_unit` (capacitance only) and runs one opera
 
 CPU is ngspice's "Total analysis time" and wall is the whole command, which extracts the unit again and loads the models for each run. The bench costs nothing that matters next to rf_max.
 
+## Gm array
+
+The gm_array bench holds the extracted `gm_s1` (1408 devices) and runs one operating point and three AC points. With capacitance-only extraction one run took 1.4 to 1.7 s of analysis at tt and ss_hot and 46 s at ff_cold, where the operating point still needed a gmin search. With wire resistance the extracted netlist holds 70243 resistors and 19062 capacitors, and one run at tt took 231 s of analysis. Before the bench guessed the bias nets with `.nodeset`, that run had not finished its operating point after 20 minutes. No row holds the bench, so `signoff run` does not run it.
+
 ## Against the plan
 
 | Plan item | Target | Measured on mixcore_s5 | Verdict |

@@ -116,4 +116,4 @@ On the layout of commit b9420ce, `signoff run signoff/frontend_sky130.toml --onl
 
 - The input pair has no dummy fingers, so the schematic stays the one that was simulated. In ABBAABBA the A units sit at both ends, so an edge effect falls on xinput_ro alone.
 - The benches still run the schematic, and the extracted netlist has not been simulated.
-- The replica's 16 inverters belong to the array cell, and their placement among the units is not drawn here.
+- The replica's 16 inverters belong to the array cell `gm_s1`, which places one at each end of every row of units (note "Gm array on SKY130").

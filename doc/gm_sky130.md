@@ -146,6 +146,6 @@ The rf_max benches load every BB node with 1.12 pF, the estimate of 56 fF a unit
 ## Open points
 
 - The rf_max benches and the mixer core must take the Gm input load that the unit count puts on the BB nodes (`todo:rule:bb_gm_load`).
-- The replica array of case T3 and the largest load current over mismatch come with the Gm cell (`todo:cell:gm`, `todo:case:t3_replica_array`).
+- The units of one weight set at the smallest size, their replica array of case T3 and the largest load current over mismatch are in the note "Gm array on SKY130".
 - Units on one BB node could share one coupling capacitor and one bias resistor a polarity, N times the capacitance and 1/N the resistance. That keeps the coupling and the noise and cuts the resistor length by N^2. This is a choice for the Gm cell and has not been simulated.
 - The LO half of `size.tcl` (K_p,LO, K_n,LO, Psi and the optimum sizes) waits for the LO bench (`todo:size.tcl:lo_half`).
