@@ -144,7 +144,8 @@ proc pip::gm_inverter {nfet nx0 ny0 pfet px0 py0 out_x} {
     return [dict create OUT [list $out_x $out_y] VSS $vss VDD $vdd]
 }
 
-# Metal 4 stubs from each port's point down to the bottom edge, labelled there.
+# Metal 4 stubs from each port's point down to the bottom edge, labelled there. Returns
+# what the array needs of the cell.
 proc pip::gm_stubs {points ports bottom} {
     dict for {net point} $points {
         lassign $point x y
@@ -152,6 +153,7 @@ proc pip::gm_stubs {points ports bottom} {
         label $net m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.4}] \
             [expr {[lsearch $ports $net] + 1}]
     }
+    return [dict create ports $points bottom $bottom]
 }
 
 proc pip::gm_unit {args} {
@@ -231,14 +233,8 @@ proc pip::gm_unit {args} {
     paint m1 [expr {$nx0 + $nrx2 - 0.15}] [expr {$tie_y - 0.15}] [expr {$rp_x + $rx1 + 0.15}] [expr {$tie_y + 0.15}]
 
     # PORTS
-    set bottom [grid [expr {$oy1 + 0.4}]]
-    gm_stubs $points $ports $bottom
-
-    dict set opts params $params
-    dict set opts devices [gm_devices $params]
-    dict set opts ports $points
-    dict set opts bottom $bottom
-    return $opts
+    set stubs [gm_stubs $points $ports [grid [expr {$oy1 + 0.4}]]]
+    return [dict merge $opts $stubs [dict create params $params devices [gm_devices $params]]]
 }
 
 # Replica inverter: the unit's fets with their gates straight on VBN and VBP
@@ -276,14 +272,8 @@ proc pip::gm_replica {args} {
         dict set points $net [list $x $y]
     }
 
-    set bottom [grid [expr {[lindex [dict get $points RO] 1] - 1.5}]]
-    gm_stubs $points $ports $bottom
-
-    dict set opts params $params
-    dict set opts devices [gm_replica_devices $params]
-    dict set opts ports $points
-    dict set opts bottom $bottom
-    return $opts
+    set stubs [gm_stubs $points $ports [grid [expr {[lindex [dict get $points RO] 1] - 1.5}]]]
+    return [dict merge $opts $stubs [dict create params $params devices [gm_replica_devices $params]]]
 }
 
 proc pip::gm_unit_cell {args} {

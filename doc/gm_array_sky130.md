@@ -22,14 +22,14 @@ The cell `gm_s1` holds the Gm units of one weight set at the smallest size, with
 
 In weak inversion a unit's current moves by about 2.7 % for each millivolt between its source and the bias reference, which is the supply at the bias cell. The first floorplan fed VDD and VSS from pins at the top of 3 um spines over 3 um tracks, 1.7 mA in all. The supply spines are now 40 um wide with their pins at mid-height, and the supply tracks 8 um wide. Both layouts were extracted with wire resistance and run at tt with `signoff sim ... gm_array --corner tt` (the first one from a build of commit 9414c3d with the bias nets labelled, as the bench's `.nodeset` needs).
 
-| Figure at tt, wire resistance | first floorplan | wide spines fed at mid-height | weights by hand |
+| Figure at tt, wire resistance | first floorplan | wide spines fed at mid-height | ideal 5:7:5 weights, calculated |
 |---|---|---|---|
 | weights' HRR3, HRR5 on I | 41.1, 41.6 dB | 45.4, 45.6 dB | 45.93 dB |
 | weights' HRR3, HRR5 on Q | 48.7, 48.7 dB | 47.9, 48.4 dB | 45.93 dB |
 | DC into the output holders, IP, IN, QP, QN | -957, -7, -2803, 4967 nA | -175, 287, 88, 174 nA | |
 | analysis CPU | 249 s | 231 s | |
 
-The supply drop of the first floorplan cost 4.8 dB of the weights' rejection on I and put up to 5 uA into the holders, far more than the bias loop's own offset. The rows still see some drop, so the rejection moves by up to 2.5 dB either way from the hand value. The sign-off extracts `gm_s1` with wire resistance for this reason.
+The supply drop of the first floorplan cost 4.8 dB of the weights' rejection on I and put up to 5 uA into the holders, far more than the bias loop's own offset. The rows still see some drop, so the rejection moves by up to 2.5 dB either way from the calculated value. The sign-off extracts `gm_s1` with wire resistance for this reason.
 
 ## The gm_array bench
 
@@ -37,7 +37,7 @@ The supply drop of the first floorplan cost 4.8 dB of the weights' rejection on 
 
 A guess at VBN, VBP and RO (`.nodeset`) lets the operating point converge without a gmin search, which cut one run on the capacitance-only extraction from about 30 s to 1.8 s of analysis at tt.
 
-Tests `garray-1` to `garray-3` (`tests/gm_array.test`) run the bench on the schematic at tt against hand values. For 5:7:5 the sum of w_k exp(-j h k pi/4) over the I nodes is 28.142 at the fundamental and 0.142 at the third and fifth harmonic, so both rejections are 45.93 dB. The I and Q gm is 28.142 times the unit's gm from IN (603.4 uS from the gm bench). With one unit of BB0 removed from a copy of the schematic, I reads 27.52 dB and Q stays at 45.93 dB.
+Tests `garray-1` to `garray-3` (`tests/gm_array.test`) run the bench on the schematic at tt against values calculated from the weights. For 5:7:5 the sum of w_k exp(-j h k pi/4) over the I nodes is 28.142 at the fundamental and 0.142 at the third and fifth harmonic, so both rejections are 45.93 dB. The I and Q gm is 28.142 times the unit's gm from IN (603.4 uS from the gm bench). With one unit of BB0 removed from a copy of the schematic, I reads 27.52 dB and Q stays at 45.93 dB.
 
 ## Figures at the corners
 
