@@ -20,6 +20,36 @@ test kit-magic-1 {inside Magic the kit follows the loaded technology} -body {
     regexp -inline {KIT \S+} $output
 } -result {{KIT sky130}}
 
+# Magic's full rule set on fets strapped at the grid's width and at two other widths; at
+# 5.5 um the via1 cut arrays once ended 0.055 um inside metal 1 and 2, and at 7 um the two
+# straps are wide metal.
+test strap-1 {switch arrays of 3, 5.5 and 7 um fingers and a 5.5 um pfet are clean in Magic's DRC} -setup {
+    set out [makeDirectory strap1_out]
+} -body {
+    set result {}
+    foreach {cell draw} {
+        sw_3 {pip::switch_array -units 4 -w 3 -l 0.15 -dummies 2 -name sw_3}
+        sw_5p5 {pip::switch_array -units 4 -w 5.5 -l 0.15 -dummies 2 -name sw_5p5}
+        sw_7 {pip::switch_array -units 4 -w 7 -l 0.15 -dummies 2 -name sw_7}
+        pfet_5p5 {pip::kit; pip::gm_pfet pfet_5p5 5.5 0.55 4}
+    } {
+        lassign [run_magic "set pip::out [list $out]
+            $draw
+            magic::load $cell
+            magic::drc style drc(full)
+            magic::select top cell
+            magic::drc check
+            magic::drc catchup
+            set count 0
+            foreach {why boxes} \[magic::drc listall why\] {incr count \[llength \$boxes\]}
+            puts \"DRC $cell \$count\""] code output
+        lappend result {*}[regexp -inline {DRC \S+ \d+} $output]
+    }
+    set result
+} -cleanup {
+    removeDirectory strap1_out
+} -result {{DRC sw_3 0} {DRC sw_5p5 0} {DRC sw_7 0} {DRC pfet_5p5 0}}
+
 # The array cell runs these ports up on metal 4, so each must reach the top edge.
 test bias-1 {the bias cell's ports are 2 um metal 4 squares on its top edge, in port order, 3 um apart} -setup {
     set out [makeDirectory bias1_out]

@@ -44,6 +44,8 @@ namespace eval ::pip::k {
         strap_inset     0.10
         strap_gap       0.20
         via1_end        0.03
+        m2_wide         3.0
+        m2_wide_s       0.28
         poly_bar        0.33
         bar_end         0.08
         m1_enc          0.03

@@ -68,8 +68,11 @@ proc pip::fet_gate {fingers from to half padtop} {
 }
 
 # Source (A) and drain (B) straps on metal 2 over the contact strips, A on the upper half.
+# Metals 1 and 2 run via1_end past the cuts at both ends, and straps wider than m2_wide keep the
+# wide-metal space between them.
 proc pip::fet_straps {strips half units dummies} {
-    set inset 0.10
+    set grow [rule via1_end]
+    set inset [expr {$half - 0.2 > [rule m2_wide] ? [rule m2_wide_s] / 2.0 + $grow : 0.10}]
     set spans [dict create A [list $inset [expr {$half - $inset}]] B [list [expr {-$half + $inset}] [expr {-$inset}]]]
     set reach [dict create A {1e9 -1e9} B {1e9 -1e9}]
     for {set s 0} {$s <= $units + 2 * $dummies} {incr s} {
@@ -78,6 +81,7 @@ proc pip::fet_straps {strips half units dummies} {
         set cx [expr {($sx1 + $sx2) / 2.0}]
         lassign [dict get $spans $net] y1 y2
         paint via1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
+        paint m1 [expr {$cx - 0.13}] [expr {$y1 - $grow}] [expr {$cx + 0.13}] [expr {$y2 + $grow}]
         lassign [dict get $reach $net] r1 r2
         dict set reach $net [list [expr {min($r1, $cx - 0.13)}] [expr {max($r2, $cx + 0.13)}]]
     }
@@ -85,7 +89,7 @@ proc pip::fet_straps {strips half units dummies} {
     foreach net {A B} {
         lassign [dict get $reach $net] x1 x2
         lassign [dict get $spans $net] y1 y2
-        paint m2 $x1 $y1 $x2 $y2
+        paint m2 $x1 [expr {$y1 - $grow}] $x2 [expr {$y2 + $grow}]
         dict set straps $net [list $x1 $x2 $y1 $y2]
     }
     return $straps

@@ -83,18 +83,6 @@ proc pip::gm_pfet {name w l fingers} {
                 straps $straps]
 }
 
-# Metal 1 and 2 grown round a fet's strap vias, so that the cut arrays keep their ends.
-proc pip::gm_strap_cover {cell x0 y0} {
-    set grow [rule via1_end]
-    foreach r [dict get [rects $cell] via1] {
-        lassign $r x1 y1 x2 y2
-        foreach metal {m1 m2} {
-            paint $metal [expr {$x0 + $x1 - $grow}] [expr {$y0 + $y1 - $grow}] \
-                         [expr {$x0 + $x2 + $grow}] [expr {$y0 + $y2 + $grow}]
-        }
-    }
-}
-
 # Via stack on a ring side, with a metal 2 bar from the strap out to it.
 proc pip::gm_tie {x0 y0 strap ringx} {
     lassign $strap sx1 sx2 sy1 sy2
@@ -116,8 +104,6 @@ proc pip::gm_fets {name params} {
 # rings, and the points where the OUT, VSS and VDD stubs leave for the bottom edge.
 proc pip::gm_inverter {nfet nx0 ny0 pfet px0 py0 out_x} {
     set edge [rule via_edge]
-    gm_strap_cover [dict get $nfet name] $nx0 $ny0
-    gm_strap_cover [dict get $pfet name] $px0 $py0
     lassign [dict get $nfet ring] nrx1 nry1 nrx2 nry2
     lassign [dict get $pfet ring] prx1 pry1 prx2 pry2
 

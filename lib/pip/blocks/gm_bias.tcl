@@ -129,12 +129,6 @@ proc pip::gm_bias {args} {
     place ${name}_pfet load_diode $mirror_x $load_y
     place ${name}_pfet load_out $out_x $load_y
     place $cap compensation $column_x $cap_y
-    foreach y [list $diode_y $tail_y] {
-        gm_strap_cover ${name}_nfet $nfet_x $y
-    }
-    foreach x [list $mirror_x $out_x] {
-        gm_strap_cover ${name}_pfet $x $load_y
-    }
     set top [expr {max($fy2, $cap_y + $cy2) + 0.5}]
 
     # IBIAS: filter top to the diode's gate and drain
