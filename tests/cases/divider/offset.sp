@@ -1,0 +1,19 @@
+divider case: every phase 100 ps late and LO0 10 ps later still
+.include phases.inc
+
+vlo0 lo0 0 pulse(0 {vdd} {0*slot + 110p} {edge} {edge} {width} {period})
+vlo1 lo1 0 pulse(0 {vdd} {1*slot + 100p} {edge} {edge} {width} {period})
+vlo2 lo2 0 pulse(0 {vdd} {2*slot + 100p} {edge} {edge} {width} {period})
+vlo3 lo3 0 pulse(0 {vdd} {3*slot + 100p} {edge} {edge} {width} {period})
+vlo4 lo4 0 pulse(0 {vdd} {4*slot + 100p} {edge} {edge} {width} {period})
+vlo5 lo5 0 pulse(0 {vdd} {5*slot + 100p} {edge} {edge} {width} {period})
+vlo6 lo6 0 pulse(0 {vdd} {6*slot + 100p} {edge} {edge} {width} {period})
+vlo7 lo7 0 pulse(0 {vdd} {7*slot + 100p} {edge} {edge} {width} {period})
+
+.control
+set num_threads=1
+tran 5p $&stop
+.include ../../../benches/divider_wave.inc
+.endc
+
+.end

@@ -1,0 +1,139 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set divider_cases [file join $root tests cases divider]
+
+# RUN AND MEASURE
+# Runs a deck in a folder of its own, as signoff does, and then the bench's post script on
+# what the deck wrote. An ngspice error or a failed measurement is an error, never a figure.
+proc divider_figures {deck} {
+    set folder [file join [temporaryDirectory] divider_[file rootname [file tail $deck]]]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        set log [exec timeout 600 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck 2>@1]
+        if {[regexp {(?n)^\s*(?:Error|ERROR|Fatal|FATAL)\M.*$} $log line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[catch {exec tclsh [file join $::root benches divider_measure.tcl] $folder 2>@1} output]} {
+            error "measurement: $output"
+        }
+        set figures {}
+        foreach name {phases_ok order_ok min_gap_ps skew_ps} {
+            if {![regexp "(?n)^$name = (\\S+)$" $output -> value] || ![string is double -strict $value]} {
+                error "no $name in the measurement of $deck"
+            }
+            dict set figures $name $value
+        }
+        return $figures
+    } finally {
+        file delete -force $folder
+    }
+}
+
+proc divider_case {name} {
+    divider_figures [file join $::divider_cases $name.sp]
+}
+
+# The figures that differ from the expected ones by more than their tolerance.
+# expected holds name {value tolerance} pairs; flags carry a tolerance of 0.
+proc divider_misses {figures expected} {
+    set misses {}
+    dict for {name hand} $expected {
+        lassign $hand value tolerance
+        set read [dict get $figures $name]
+        if {abs($read - $value) > $tolerance} {
+            lappend misses "$name $read against $value"
+        }
+    }
+    return $misses
+}
+
+# HAND VALUES
+# Every case runs eight ideal pulses at f_LO 400 MHz (slot 312.5 ps) with 30 ps edges from 0
+# to 1.8 V, read at 0.6 V. A rise passes 0.6 V 10 ps after it starts and a fall 20 ps after
+# it starts, so the gap at the threshold is slot - width - 40 ps: 272.5 - 252.5 = 20 ps.
+# Lengthening LO3 by d moves its fall by d and leaves the gap to LO4 at 20 - d ps.
+
+test divider-1 {a correct set of phases reads phases_ok 1, order_ok 1, the designed 20 ps gap and no skew} -body {
+    divider_misses [divider_case correct] {phases_ok {1 0} order_ok {1 0} min_gap_ps {20 1} skew_ps {0 0.1}}
+} -result {}
+
+# LO2 a slot late and LO3 a slot early: their errors are +312.5 and -312.5 ps, a spread of 625 ps.
+test divider-2 {LO2 and LO3 exchanged read order_ok 0 and phases_ok 0} -body {
+    divider_misses [divider_case swap23] {phases_ok {0 0} order_ok {0 0} skew_ps {625 0.5}}
+} -result {}
+
+test divider-3 {LO3 20 ps over LO4 at the threshold reads phases_ok 0 and min_gap_ps -20} -body {
+    divider_misses [divider_case overlap20] {phases_ok {0 0} order_ok {1 0} min_gap_ps {-20 1}}
+} -result {}
+
+# Skew is the spread, max minus min, of the eight mean rising-edge errors after their mean is
+# taken out. LO5 10 ps late: errors 0 and 10 ps less the mean 1.25 ps are -1.25 and 8.75 ps,
+# a spread of 10 ps. The gap to LO6 shrinks to 10 ps.
+test divider-4 {LO5 10 ps late reads skew_ps 10 and min_gap_ps 10} -body {
+    divider_misses [divider_case shift5] {phases_ok {1 0} order_ok {1 0} min_gap_ps {10 1} skew_ps {10 0.5}}
+} -result {}
+
+# LO1 +10 ps and LO6 -4 ps: mean 0.75 ps, errors 9.25 and -4.75 ps, spread 14 ps, in both
+# orders. The least gap is 10 ps in each, after LO1 in the first and before LO7 in the second.
+test divider-5 {unequal shifts of LO1 and LO6 read skew_ps 14 in both orders} -body {
+    set misses {}
+    foreach name {shifts16 shifts61} {
+        foreach miss [divider_misses [divider_case $name] {phases_ok {1 0} order_ok {1 0} min_gap_ps {10 1} skew_ps {14 0.5}}] {
+            lappend misses "$name: $miss"
+        }
+    }
+    return $misses
+} -result {}
+
+# Every phase 100 ps late and LO0 10 ps later still: the common 100 ps drops out and the
+# spread is that of LO0 alone, 10 ps, although LO0 is the phase the window starts on.
+test divider-6 {a common delay drops out of skew_ps, and a late LO0 reads 10 ps} -body {
+    divider_misses [divider_case offset] {phases_ok {1 0} order_ok {1 0} min_gap_ps {10 1} skew_ps {10 0.5}}
+} -result {}
+
+test divider-7 {LO3 missing in one period of the window reads phases_ok 0 and order_ok 0} -body {
+    divider_misses [divider_case missing3] {phases_ok {0 0} order_ok {0 0}}
+} -result {}
+
+test divider-8 {LO5 held low fails the measurement} -body {
+    list [catch {divider_case stuck5} message] $message
+} -match glob -result {1 {measurement: divider_measure: lo5 does not cross 0.6 V both ways in the window*}}
+
+test divider-9 {a deck without LO7 fails the run} -body {
+    list [catch {divider_case absent7} message] $message
+} -match glob -result {1 {ngspice: Error: no such vector lo7*}}
+
+test divider-10 {a run that ends inside the window fails the measurement} -body {
+    list [catch {divider_case short_run} message] $message
+} -match glob -result {1 {measurement: divider_measure: the run ends at * before the window ends *}}
+
+test divider-11 {a 1 ps gap at the threshold still reads phases_ok 1} -body {
+    divider_misses [divider_case gap1] {phases_ok {1 0} order_ok {1 0} min_gap_ps {1 0.1}}
+} -result {}
+
+test divider-12 {a 1 ps overlap at the threshold reads phases_ok 0} -body {
+    divider_misses [divider_case overlap1] {phases_ok {0 0} order_ok {1 0} min_gap_ps {-1 0.1}}
+} -result {}
+
+# BENCH DECK
+# benches/divider.sp on the kit's tt models at 1.8 V with ideal phases in place of lo8, as
+# bench_on_schematic builds it. lo8 does not exist yet, so this holds only the deck, its
+# include and the post script together.
+test divider-13 {the divider bench runs end to end on a stand-in lo8 and reads the stand-in's 20 ps gap} -body {
+    set channel [open [file join $root benches divider.sp]]
+    set lines [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set text "divider on a stand-in lo8
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.temp 27
+.include [file join $divider_cases lo8_stand_in.spice]
+[string map [list {$ROOT} $root] [join $lines \n]]"
+    set deck [makeFile $text divider_stand_in.sp]
+    set figures [divider_figures $deck]
+    removeFile divider_stand_in.sp
+    divider_misses $figures {phases_ok {1 0} order_ok {1 0} min_gap_ps {20 1} skew_ps {0 0.1}}
+} -result {}
+
+cleanupTests
