@@ -1,0 +1,124 @@
+* LO generator: clock buffers, reset synchroniser, ring of eight latches and phase gates
+.subckt lo8 CKP CKN RSTB LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VDD VSS
+
+* CLOCK BUFFERS
+* Three inversions, so ck follows CKP and is built from CKN, and ckb the other way round.
+XCN1 CKN cn1 VDD VSS lo8_inv wn=0.9 wp=1.8
+XCN2 cn1 cn2 VDD VSS lo8_inv wn=2.5 wp=5.5
+XCN3 cn2 ck VDD VSS lo8_inv wn=8 wp=18
+XCP1 CKP cp1 VDD VSS lo8_inv wn=0.9 wp=1.8
+XCP2 cp1 cp2 VDD VSS lo8_inv wn=2.5 wp=5.5
+XCP3 cp2 ckb VDD VSS lo8_inv wn=8 wp=18
+
+* RESET SYNCHRONISER
+* Two flops that pass on the falling clock edge, so run settles while the first ring
+* stage is opaque. RSTB clears all four latches at once.
+XRI RSTB rst VDD VSS lo8_inv wn=1.5 wp=3.3
+XS1 VDD s1 ck ckb rst VDD VSS lo8_latch_reset
+XS2 s1 s2 ckb ck rst VDD VSS lo8_latch_reset
+XS3 s2 s3 ck ckb rst VDD VSS lo8_latch_reset
+XS4 s3 run ckb ck rst VDD VSS lo8_latch_reset
+XRN run runb VDD VSS lo8_inv wn=1.1 wp=2.5
+
+* RING
+* Stage 0 takes the NOR of the odd stages before it instead of stage 7, which removes
+* extra tokens and inserts a missing one. runb holds it empty while reset is asserted.
+XD0 q1 q3 q5 runb d0 VDD VSS lo8_nor4
+XL0 d0 q0 ck ckb VDD VSS lo8_latch
+XL1 q0 q1 ckb ck VDD VSS lo8_latch
+XL2 q1 q2 ck ckb VDD VSS lo8_latch
+XL3 q2 q3 ckb ck VDD VSS lo8_latch
+XL4 q3 q4 ck ckb VDD VSS lo8_latch
+XL5 q4 q5 ckb ck VDD VSS lo8_latch
+XL6 q5 q6 ck ckb VDD VSS lo8_latch
+XL7 q6 q7 ckb ck VDD VSS lo8_latch
+
+* PHASE GATES
+* Each stage is gated by the clock phase in which it is opaque, and waits until the
+* previous phase's driver input has turned it off.
+XP0 q0 ckb off7 off0 LO0 VDD VSS lo8_phase
+XP1 q1 ck off0 off1 LO1 VDD VSS lo8_phase
+XP2 q2 ckb off1 off2 LO2 VDD VSS lo8_phase
+XP3 q3 ck off2 off3 LO3 VDD VSS lo8_phase
+XP4 q4 ckb off3 off4 LO4 VDD VSS lo8_phase
+XP5 q5 ck off4 off5 LO5 VDD VSS lo8_phase
+XP6 q6 ckb off5 off6 LO6 VDD VSS lo8_phase
+XP7 q7 ck off6 off7 LO7 VDD VSS lo8_phase
+.ends lo8
+
+* Inverter
+.subckt lo8_inv A Y VDD VSS wn=0.9 wp=1.8
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends lo8_inv
+
+* Ring latch, transparent while CK is high
+.subckt lo8_latch D Q CK CKB VDD VSS
+
+* INPUT CLOCKED INVERTER
+XMN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+XMN2 X CK n1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+XMP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMP2 X CKB p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+
+* OUTPUT
+XMN3 Q X VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+XMP3 Q X VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15
+
+* KEEPER
+XMN4 n4 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMN5 X CKB n4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMP4 p4 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMP5 X CK p4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+.ends lo8_latch
+
+* Synchroniser latch, transparent while CK is high, Q cleared while RST is high
+.subckt lo8_latch_reset D Q CK CKB RST VDD VSS
+
+* INPUT CLOCKED INVERTER
+XMN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMN2 X CK n1 VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP2 X CKB p1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+
+* OUTPUT NOR WITH RST
+XMN3 Q X VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMN6 Q RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMP3 p3 RST VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+XMP6 Q X p3 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+
+* KEEPER
+XMN4 n4 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMN5 X CKB n4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
+XMP4 p4 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMP5 X CK p4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+.ends lo8_latch_reset
+
+* Four-input NOR
+.subckt lo8_nor4 A B C D Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XMND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XMPD p3 D VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMPC p2 C p3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMPB p1 B p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+.ends lo8_nor4
+
+* Phase gate: LO is Q and C once PREVOFF is high, OFF is its complement
+.subckt lo8_phase Q C PREVOFF OFF LO VDD VSS
+
+* NAND3
+* PREVOFF is the last input to rise in normal operation, so it sits next to the output.
+XMN1 n1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMN2 n2 C n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMN3 OFF PREVOFF n2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMP1 OFF Q VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+XMP2 OFF C VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMP3 OFF PREVOFF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+
+* DRIVER
+XMN4 LO OFF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
+XMP4 LO OFF VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
+.ends lo8_phase
