@@ -111,7 +111,9 @@ edge_table () {
 }
 
 # Order of the first rises after the mark: LO0 first, then 1 to 7 at half-period steps,
-# and every phase low from the mark until LO0 rises.
+# and every phase low from the mark until LO0 rises. No LO7 precedes the first LO0 pulse,
+# so that pulse rises on the clock alone, up to a quarter period early, and LO1 may
+# follow it by as much as seven eighths of a period.
 after_mark () {
     awk -v supply="$2" '$2 == "=" { value[$1] = $3 }
     END {
@@ -121,7 +123,7 @@ after_mark () {
             if (value["lo" k ".before_lo0"] > 0.25 * supply) ok = 0
             if (k > 0) {
                 step = value["lo" k ".after_mark"] - value["lo" (k - 1) ".after_mark"]
-                if (step < 0.375 * T || step > 0.625 * T) ok = 0
+                if (step < 0.375 * T || step > (k == 1 ? 0.875 : 0.625) * T) ok = 0
             }
         }
         printf "order_after_mark = %d\n", ok
