@@ -34,9 +34,10 @@ simulate () {
         /^Total analysis time \(seconds\) = / { print "cpu_s = " $NF }' "$folder/deck.log" > "$folder/figures.txt"
 }
 
-# settings CLOCK DUTY RELEASE RSTB_START MARK WINDOW STOP CKP_START, times in clock periods
+# settings CLOCK DUTY RELEASE RSTB_START MARK WINDOW STOP CKP_START SHIFT, times in clock
+# periods
 settings () {
-    local ckp_start=${8:-0} ckn_start=supply
+    local ckp_start=${8:-0} ckn_start=supply shift=${9:-0}
     if [ "$ckp_start" != 0 ]; then ckn_start=0; fi
     cat <<EOF
 .param clock = $1
@@ -48,6 +49,7 @@ settings () {
 .param stop = {$7/clock}
 .param ckp_start = $ckp_start
 .param ckn_start = $ckn_start
+.param shift = $shift
 EOF
 }
 
@@ -128,6 +130,27 @@ after_mark () {
         }
         printf "order_after_mark = %d\n", ok
         printf "periods_to_lo0 = %.3f\n", (value["first_lo0"] - value["release"]) / T
+    }' "$1"
+}
+
+# Without reset any phase may come first after the mark, so the first rises are taken in
+# time order and must run on from there, 0 after 7, at half-period steps.
+cyclic_after_mark () {
+    awk '$2 == "=" { value[$1] = $3 }
+    END {
+        T = value["period"]; ok = 1; first = -1
+        for (k = 0; k < 8; k++) {
+            t = value["lo" k ".after_mark"]
+            if (t < 0) ok = 0
+            if (first < 0 || t < value["lo" first ".after_mark"]) first = k
+        }
+        for (i = 1; i < 8; i++) {
+            k = (first + i) % 8
+            step = value["lo" k ".after_mark"] - value["lo" ((k + 7) % 8) ".after_mark"]
+            if (step < 0.375 * T || step > (i == 1 ? 0.875 : 0.625) * T) ok = 0
+        }
+        printf "order_after_mark = %d\nfirst_phase = %d\n", ok, first
+        printf "first_rise_periods = %.3f\n", value["lo" first ".after_mark"] / T
     }' "$1"
 }
 
@@ -275,8 +298,10 @@ release)
 powerup)
     # START STATES WITHOUT RESET
     # RSTB is high from the start. Stored states are forced on each latch output and its
-    # inner node, with the clock starting low or high. The mark is three clock periods.
+    # inner node, with the clock starting low or high. The mark is the sixth pin clock edge
+    # (three periods and half an edge), the recovery of the logic model.
     corner=$1 supply=$2 clock=$3
+    mark=$(awk -v f="$clock" 'BEGIN { printf "%.6f", 3 + 17.5e-12 * f }')
     random_state=$(awk 'BEGIN { srand(8); for (k = 0; k < 8; k++) printf "%d", rand() < 0.5 }')
     for case in "cold:00000000:0000" "empty:00000000:1111" "full:11111111:1111" \
         "two_tokens:10001000:1111" "adjacent:11000000:1111" "random:$random_state:1111"; do
@@ -286,7 +311,7 @@ powerup)
             if [ "$phase" = 1 ]; then ckp_start=supply; fi
             name=powerup_${label}_$phase
             (
-                settings "$clock" 0.5 0 supply 3.03 8 16 "$ckp_start"
+                settings "$clock" 0.5 0 supply "$mark" 8 24 "$ckp_start" 1
                 awk -v ring="$ring" -v sync="$sync" -v v="$supply" 'BEGIN {
                     printf ".ic"
                     for (k = 0; k < 8; k++) {
@@ -304,14 +329,15 @@ powerup)
         done
     done
     wait
-    printf "%-22s %6s %8s %6s\n" start ckp order works
+    printf "%-22s %4s %6s %6s %12s %6s\n" start ckp order first first_periods works
     for folder in "$run"/powerup_*; do
         name=$(basename "$folder")
-        after_mark "$folder/figures.txt" "$supply" > "$folder/order.txt"
+        cyclic_after_mark "$folder/figures.txt" > "$folder/order.txt"
         judge "$folder/figures.txt" "$supply" > "$folder/judged.txt"
-        printf "%-22s %6s %8s %6s\n" "${name%_*}" "${name##*_}" \
-            "$(awk '$1 == "order_after_mark" { print $3 }' "$folder/order.txt")" \
-            "$(awk '$1 == "works" { print $3 }' "$folder/judged.txt")"
+        cat "$folder/order.txt" "$folder/judged.txt" |
+            awk -v start="${name%_*}" -v phase="${name##*_}" '$2 == "=" { value[$1] = $3 }
+            END { printf "%-22s %4s %6d %6s %12.3f %6d\n", start, phase, value["order_after_mark"],
+                "LO" value["first_phase"], value["first_rise_periods"], value["works"] }'
     done | tee "$run/powerup_table.txt"
     echo "random ring state = $random_state"
     ;;

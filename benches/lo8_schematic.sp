@@ -6,8 +6,8 @@ lo8 on the schematic with ideal differential clock sources and 20 fF on every ph
 
 * RUN SETTINGS
 * benches/lo8.sh writes lo8_run.inc into the run folder with clock (Hz), duty, release,
-* rstb_start (RSTB before release, V), mark, window (LO0 edge after which one LO period
-* is read), stop, the levels of the clock pins at the start, and any .ic lines.
+* rstb_start (RSTB before release, V), mark and shift, window (LO0 edge after which one LO
+* period is read), stop, the levels of the clock pins at the start, and any .ic lines.
 .include lo8_run.inc
 .param period = {1/clock}
 .param edge = 35p
@@ -37,6 +37,7 @@ VPERIOD par_period 0 {period}
 VWINDOW par_window 0 {window}
 VRELEASE par_release 0 {release}
 VMARK par_mark 0 {mark}
+VSHIFT par_shift 0 {shift}
 
 .tran 1p {stop} 0 4p
 
@@ -53,8 +54,16 @@ let release = v(par_release)[0]
 let mark = v(par_mark)[0]
 
 * FIRST EDGES AFTER THE MARK
-* The mark is the release of RSTB, or the time by which a start without reset must have
-* recovered. Every phase must stay low from the mark until LO0 has risen.
+* The mark is the release of RSTB, or the pin clock edge by which a start without reset
+* must have recovered. In the second case (shift 1) it is moved to the buffered clock edge,
+* because an LO edge follows the buffered clock and the buffer can take over half a period.
+let pin_edge = -1
+let buffered_edge = -1
+meas tran pin_edge when v(ckp)=$&vth rise=1 from=$&window
+meas tran buffered_edge when v(xlo8.ck)=$&vth rise=1 from=$&pin_edge
+let clock_delay = buffered_edge - pin_edge
+let mark = mark + v(par_shift)[0]*clock_delay
+echo "clock_delay = $&clock_delay"
 let first_lo0 = -1
 meas tran first_lo0 when v(lo0)=$&vth rise=1 from=$&mark
 let quiet_end = first_lo0 - 30p
