@@ -1,0 +1,121 @@
+# LO generator lo8 on SKY130 (schematic)
+
+lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. There is no layout yet, so every figure below is a schematic figure without wiring capacitance.
+
+| Port | Direction | Description |
+|---|---|---|
+| CKP, CKN | input | differential clock at 4 f_LO, CMOS levels, 3.3 to 3.5 fF each |
+| RSTB | input | reset, active low, asynchronous at the pin |
+| LO0 to LO7 | output | LO phases in order 0 to 7, each rated for 20 fF |
+| VDD, VSS | supply | |
+
+## Circuit
+
+- Clock buffers. Each pin drives a chain of three inverters (0.9/1.8, 2.5/5.5 and 8/18 um, nfet/pfet). The chain from CKN gives the internal clock ck, which follows CKP, and the chain from CKP gives ckb. All clock charge is drawn from VDD (case T5), and the pins only see the first inverter.
+- Ring. Eight latches in one ring, the even ones transparent while ck is high and the odd ones while ckb is high, so a token advances one stage per half clock period and every stage output is high for one clock period. Stage 0 does not take stage 7. Its input is the NOR of stages 1, 3 and 5 and of runb, as in a self-correcting one-hot counter. A token is inserted only when the odd stages are empty, and any surplus token is pushed out of the ring within three clock periods. Only odd stages feed the NOR, since they are opaque while stage 0 is transparent.
+- Latch. A clocked inverter into the storage node, an output inverter and a weak clocked keeper (0.45/0.5 um). The input stage is 2.5/4 um and the output inverter 2.5/5.5 um.
+- Reset synchroniser. Two flip-flops, four latches with a NOR on the output that clears them while RSTB is low. They pass on the falling clock edge, so run settles while stage 0 is opaque. While run is low, the NOR holds stage 0 at zero and the ring empties within four clock periods. After release the NOR sees an empty ring and inserts the token, so the first phase is always LO0 (case R1).
+- Phase gates. LO_k is the NAND3 of stage k, the clock phase in which stage k is opaque (ckb for even k, ck for odd k) and the previous gate's inverted output, followed by an inverter driver (3.5/7.5 um). Every LO edge is therefore set by a clock edge. The falling edge of LO_k follows its own clock phase, and the rising edge of LO_k+1 waits until the NAND3 of phase k has turned LO_k off. This leaves a dead time of one NAND3 delay between adjacent phases (cases R1 and S3).
+
+The NAND3 stack is 4 um and its pfets 2.5 um, with 4 um on the clock input, because that input sets the falling edge. The rising edge of the first LO0 pulse after reset or after power-up has no LO7 to wait for, so that pulse rises on the clock alone, about 75 ps earlier than a steady one at ss_hot.
+
+We took 20 fF as the load on each output. That is our estimate of the input of the future rfcore LO driver, and the bench places it on every output. Once rfcore exists, the load is the extracted driver itself.
+
+## Timing and maximum clock
+
+A stage must settle within half a clock period before the opposite phase opens (case R8). The bench reads, for every stage and both directions, the time from the stage output crossing 90 % (10 % when falling) of VDD to the opening edge of the opposite buffered clock, and a run is taken to work only when all sixteen slacks are positive. It must also show the eight phases in order, each rise half a period after the previous one within 25 %, exactly one pulse per phase in four clock periods, a peak above 90 % of VDD and a positive gap at VDD/2 and at 0.4 V.
+
+The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, and the divider rows run there. The table gives the highest working clock found by eight bisection steps between 1 and 5 GHz (resolution 16 MHz).
+
+| Corner | Supply | Maximum clock | Slack at 1.76 GHz |
+|---|---|---|---|
+| tt, 27 C | 1.8 V | 3.06 GHz | 178.2 ps |
+| tt, 27 C | 1.62 V | 2.48 GHz | 158.8 ps |
+| ss_hot, 85 C | 1.62 V | 2.17 GHz | 128.5 ps |
+| ff_cold, -40 C | 1.98 V | 4.125 GHz | 204.8 ps |
+| ff_cold, -40 C | 1.62 V | 2.80 GHz | 176.5 ps |
+
+At ss_hot and 1.62 V the schematic works up to 2.17 GHz, 23 % above the stated maximum. The smallest slack at 1.76 GHz belongs to stage 0, whose input passes through the NOR. The margin must still cover the wiring of the layout.
+
+## Start-up and recovery
+
+The recovery was proved on a logic model, `benches/probes/lo8_states.tcl`. It reads the instance lines of `cells/lo8.spice` and evaluates latches, NOR, inverters and phase gates half period by half period. The legal cycle found from reset is eight half periods long, with exactly one phase high in each, in order 0 to 7.
+
+| Start states, RSTB high | Starts | Never legal | Worst recovery |
+|---|---|---|---|
+| every ring state in both phases, run high | 512 | 0 | 6 half periods (3 clock periods) |
+| every ring and synchroniser state in both phases | 8192 | 0 | 6 half periods (3 clock periods) |
+
+With RSTB low from any of the 8192 states, the ring and the outputs are empty within 8 half periods, and after release the first phase high is LO0 in every case. LO0 rises in the sixth half period when RSTB is released in a half period with CKP low, and in the fifth otherwise. The stated recovery time of lo8 is three clock periods, counted from the buffered clock edge.
+
+We spot-checked the model with transistor-level initial conditions on every latch output and storage node, RSTB high, at 1.76 GHz and 1.62 V at tt, ss_hot and ff_cold. The starts were an empty ring with the synchroniser at zero (cold power-up) and with it set, all stages high, two tokens four stages apart (case S6), two adjacent stages and a random state (10010100 from seed 8), each with the clock starting low and high. In all 36 runs the first rises after the sixth buffered clock edge follow the legal order at half-period steps, and the steady period read later works.
+
+## Reset release
+
+RSTB was released at 28 points across one clock period at 1.76 GHz and 1.62 V at each corner. There were sixteen even steps, plus 5, 10 and 20 ps either side of the CKP rising and falling pin edges. At every point the first phase after release was LO0, every output stayed low until then, and the following phases came in order 0 to 7. The steady period read later also worked. The time from release to the first LO0 rise is 2.26 to 3.33 clock periods, depending on where the release lands.
+
+The point where the first flop just misses its edge lies about 390 ps after the CKP rising edge at ss_hot (the falling edge plus the clock buffer delay), not at a pin edge. We bisected the release ten times onto that point at each corner. At ss_hot the last pair of releases, 35 fs apart, gave LO0 at 5424.8 ps and one period later. The first flop's hesitation delayed LO0 by 0.2 ps at most, and the order was correct on both sides.
+
+## Dead time
+
+| Corner | Supply | Gap at 0.4 V | Gap at VDD/2 | Width at VDD/2 |
+|---|---|---|---|---|
+| tt | 1.8 V | 23.3 ps | 47.4 ps | 264.1 ps |
+| ss_hot | 1.62 V | 38.9 ps | 68.2 ps | 243.1 ps |
+| ff_cold | 1.98 V | 11.7 ps | 31.8 ps | 280.0 ps |
+
+The figures are at 1.6 GHz, and 0.4 V lies a little below the switch threshold. Gap and width are the smallest over the eight phases, the gap from the fall of LO_k to the rise of LO_k+1 on the lo8 outputs with 20 fF. The gap that matters is at the switch gates behind the rfcore drivers (case S3). The 11.7 ps at ff_cold and 1.98 V is the smallest margin for driver skew and will be re-read there.
+
+## Duty cycle
+
+The phases gated by ck (odd) are as wide as the CKP high time less the dead time, and the even phases as wide as the low time, so a duty error moves the two sets apart one to one. The table gives LO2 and LO3 at 1.76 GHz, and every even (odd) phase is within 1.5 ps of LO2 (LO3).
+
+| Corner | CKP high | Even phase at VDD/2 | Odd phase at VDD/2 | Even at 0.4 V | Odd at 0.4 V |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 48 % | 247.1 ps | 224.5 ps | 271.9 ps | 249.4 ps |
+| tt, 1.8 V | 50 % | 235.6 ps | 235.9 ps | 260.5 ps | 260.8 ps |
+| tt, 1.8 V | 52 % | 224.2 ps | 247.2 ps | 249.1 ps | 272.3 ps |
+| ss_hot, 1.62 V | 48 % | 227.5 ps | 201.9 ps | 257.5 ps | 232.0 ps |
+| ss_hot, 1.62 V | 50 % | 214.5 ps | 214.7 ps | 244.6 ps | 244.8 ps |
+| ss_hot, 1.62 V | 52 % | 201.6 ps | 227.6 ps | 231.8 ps | 257.7 ps |
+| ff_cold, 1.98 V | 48 % | 262.9 ps | 240.3 ps | 283.6 ps | 261.2 ps |
+| ff_cold, 1.98 V | 50 % | 251.5 ps | 251.6 ps | 272.3 ps | 272.5 ps |
+| ff_cold, 1.98 V | 52 % | 240.2 ps | 263.0 ps | 260.9 ps | 283.9 ps |
+
+lo8 works at 48 % and 52 % at every corner, with the gaps unchanged. It does not correct duty, so the duty-cycle tolerance of the front end is set by HRR5 (case R7) and must come from the rf runs at 48 % and 52 %.
+
+## Supply current
+
+Mean VDD current over one LO period, with the 20 fF loads. The clock pins add no DC current, and an ideal source gets back on the falling edge the charge it gave on the rising edge. The pin capacitance is read as the charge drawn on a rising edge over VDD.
+
+| Corner | Supply | 1.6 GHz | 1.76 GHz | Pin capacitance |
+|---|---|---|---|---|
+| tt | 1.8 V | 1.288 mA | 1.416 mA | 3.41 fF |
+| tt | 1.62 V | 1.142 mA | 1.255 mA | 3.33 fF |
+| ss_hot | 1.62 V | 1.149 mA | 1.261 mA | 3.33 fF |
+| ff_cold | 1.98 V | 1.419 mA | 1.561 mA | 3.46 fF |
+| ff_cold | 1.62 V | 1.126 mA | 1.239 mA | 3.31 fF |
+
+At ff_cold, 1.98 V and 1.6 GHz lo8 takes 2.81 mW, against the 1.8 mW that the architecture's budget table gives the whole LO path at ff_cold. Most of it is the clock buffers and the latch clocks at 1.6 GHz. This is open, and it grows with the rfcore drivers.
+
+## Open points
+
+- No layout, so no wiring capacitance in any figure.
+- No mismatch run. The edge sigma goal of about 3 ps (case S4) and the gap under mismatch are for the divider bench with its own measurement.
+- The LO power above the budget line.
+
+## Runs
+
+The cell is unchanged since commit 0b8e3ef. Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thread a run, corners from `benches/corners.sh`, 35 ps clock edges and 20 fF loads. In steady runs RSTB is released after 6.5 clock periods and one LO period is read after 20.
+
+| Figures | Command | Driver at |
+|---|---|---|
+| maximum clock | `bash benches/lo8.sh maximum` | 0b8e3ef |
+| slack, gap, width, current, pin capacitance at 1.76 GHz | `bash benches/lo8.sh corners 1.76e9` | 0b8e3ef |
+| gap, width, current, pin capacitance at 1.6 GHz | `bash benches/lo8.sh corners 1.6e9` | 6636bee |
+| duty cycle | `bash benches/lo8.sh duty tt 1.8 1.76e9`, and ss_hot 1.62, ff_cold 1.98 | 6636bee |
+| reset release | `bash benches/lo8.sh release CORNER 1.62 1.76e9` at tt, ss_hot and ff_cold | 73ff676 |
+| start states without reset | `bash benches/lo8.sh powerup CORNER 1.62 1.76e9` at tt, ss_hot and ff_cold | 73ff676 |
+| recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 6636bee |
+
+A steady run takes 2 to 6 s of analysis time.
