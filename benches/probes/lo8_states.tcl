@@ -1,7 +1,3 @@
-# Logic model of cells/lo8.spice, read from its instance lines: every stored state of
-# the ring and of the synchroniser, in both clock phases, with and without reset.
-# tclsh benches/probes/lo8_states.tcl [cells/lo8.spice]
-
 set here [file dirname [file normalize [info script]]]
 set netlist [file normalize [lindex [concat $argv [list [file join $here .. .. cells lo8.spice]]] 0]]
 
