@@ -3,12 +3,19 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 * and benches/divider_measure.tcl prints phases_ok, order_ok, min_gap_ps and skew_ps from them.
 
 * CLOCK AND RESET
-* 1.76 GHz is a placeholder for the stated maximum clock (1.6 GHz plus 10 %) until lo8 states it.
+* The stated maximum clock, 1.6 GHz plus 10 % (doc/lo8_sky130.md).
 .param fclock = 1.76g
 .param period = {4/fclock}
 .param clockedge = 30p
-* RSTB is released a quarter clock period after a CKP rise, away from both clock edges.
+* RSTB is released once a run: 10 ps either side of a CKP rise and of a CKP fall, and a
+* quarter period after a rise. A last run holds RSTB high from power-up, every node at 0 V.
 .param trelease = {8.25/fclock}
+.param powerup = 0
+.param release1 = {8/fclock - 10p}
+.param release2 = {8/fclock + 10p}
+.param release3 = {8.5/fclock - 10p}
+.param release4 = {8.5/fclock + 10p}
+.param release5 = {8.25/fclock}
 
 * LOAD, the stated input of the rfcore LO driver
 .param cload = 20f
@@ -17,10 +24,10 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 * vswitch lies below the threshold of a mixer switch finger at every corner
 * (benches/probes/switch_threshold.sh), so an overlap shows before a switch conducts.
 * Crossings are interpolated linearly between time points, so the step on the LO edges is
-* held to 2 ps. The window opens eight LO periods after the release until lo8 states its
-* start-up time.
+* held to 2 ps. The window opens four clock periods after the release, one more than lo8
+* takes to its first LO0 pulse and to recover from any state (doc/lo8_sky130.md).
 .param vswitch = 0.6
-.param settle = {trelease + 32/fclock}
+.param settle = {trelease + 4/fclock}
 .param periods = 4
 .param stop = {settle + (periods + 1)*period}
 .param maxstep = 2p
@@ -28,7 +35,7 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 vsupply vdd 0 {vdd}
 vckp ckp 0 pulse(0 {vdd} 0 {clockedge} {clockedge} {1/(2*fclock) - clockedge} {1/fclock})
 vckn ckn 0 pulse({vdd} 0 0 {clockedge} {clockedge} {1/(2*fclock) - clockedge} {1/fclock})
-vrstb rstb 0 pwl(0 0 {trelease} 0 {trelease + clockedge} {vdd})
+vrstb rstb 0 pwl(0 {powerup*vdd} {trelease} {powerup*vdd} {trelease + clockedge} {vdd})
 
 xdut ckp ckn rstb lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 lo8
 
@@ -48,11 +55,39 @@ cload7 lo7 0 {cload}
 .csparam stop = {stop}
 .csparam maxstep = {maxstep}
 
+.csparam release1 = {release1}
+.csparam release2 = {release2}
+.csparam release3 = {release3}
+.csparam release4 = {release4}
+.csparam release5 = {release5}
+
 .control
 set num_threads=1
-tran 1p $&stop 0 $&maxstep
+shell rm -f divider.runs
+
+* RESET RELEASES
+foreach case 1 2 3 4 5
+  let release = release$case
+  alterparam trelease = $&release
+  reset
+  tran 1p $&stop 0 $&maxstep
+  .include $ROOT/benches/divider_wave.inc
+  shell mv divider.wave release{$case}.wave
+  shell mv divider.window release{$case}.window
+  echo release$case >> divider.runs
+  rusage time
+end
+
+* POWER-UP WITHOUT RESET
+alterparam trelease = 0
+alterparam powerup = 1
+reset
+tran 1p $&stop 0 $&maxstep uic
 .include $ROOT/benches/divider_wave.inc
-rusage time tranpoints rejected traniter
+shell mv divider.wave powerup.wave
+shell mv divider.window powerup.window
+echo powerup >> divider.runs
+rusage time
 .endc
 
 .end

@@ -148,9 +148,9 @@ proc preceding_fall {rises falls time} {
     return ""
 }
 
-proc measure {folder} {
-    set window [read_window [file join $folder divider.window]]
-    lassign [read_waves [file join $folder divider.wave]] times waves
+proc measure {folder name} {
+    set window [read_window [file join $folder $name.window]]
+    lassign [read_waves [file join $folder $name.wave]] times waves
     set period [dict get $window period]
     set periods [dict get $window periods]
     set threshold [dict get $window vswitch]
@@ -254,7 +254,23 @@ proc measure {folder} {
     puts [format "skew_ps = %.3f" [expr {$skew * 1e12}]]
 }
 
+# A deck with several runs lists them in divider.runs, one name a line; a deck with one
+# run leaves divider.wave and divider.window.
 if {$argc != 1} {
     fail "usage: tclsh benches/divider_measure.tcl FOLDER"
 }
-measure [lindex $argv 0]
+set folder [lindex $argv 0]
+set names divider
+if {[file exists [file join $folder divider.runs]]} {
+    set names [read_lines [file join $folder divider.runs]]
+}
+foreach name $names {
+    foreach kind {window wave} {
+        if {![file exists [file join $folder [string trim $name].$kind]]} {
+            fail "no [file join $folder [string trim $name].$kind]"
+        }
+    }
+}
+foreach name $names {
+    measure $folder [string trim $name]
+}

@@ -16,7 +16,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Two one-hot rings on opposite clock edges fire out of order when RSTB is released in the wrong half period, and adjacent phases overlap by about 19 ps.
      - critical
      - One ring whose stages alternate clock edges, RSTB synchronised to the clock, recovery from illegal states, a designed dead time at the switch threshold.
-     - Not built. The divider bench with its release sweep and power-up run (``todo:bench:divider``, ``todo:cell:lo8``).
+     - The schematic ``cells/lo8.spice`` has one ring of eight latches on alternating clock phases, RSTB synchronised by two flops, stage 0 fed by NOR(q1, q3, q5) and phase gates that wait for the previous phase. The ``divider`` bench releases RSTB 10 ps either side of a CKP rise and fall and a quarter period after a rise, and runs a power-up without reset. ``signoff run`` reads phases_ok 1 in every run on the schematic at 1.76 GHz and 1.62 V, over 40 mismatch samples at tt and at the three corners (rows divider_yield and divider_corners, item /schematic). The least gap at 0.6 V is 45.8 ps at tt. lo8 has no layout yet (``todo:cell:lo8``). The release sweep of 28 points a corner and the dead time at 0.4 V and VDD/2 are in ``doc/lo8_sky130.md``.
    * - R2
      - Rsw rises from tt to ss_hot, so NF at ss_hot and power at ff_cold cannot both be met as first sized.
      - critical
@@ -46,12 +46,12 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - A 2 % clock duty error alone takes HRR5 to the limit.
      - major
      - A datasheet duty-cycle tolerance backed by runs at 48 % and 52 %.
-     - Not built (``todo:cell:lo8``).
+     - ``doc/lo8_sky130.md`` gives the eight phase widths at 48 % and 52 % duty at each corner (227.5 and 201.9 ps for even and odd phases at 48 %, ss_hot, 1.76 GHz). lo8 works there but passes the duty error on to the widths, so the tolerance needs rf runs on mixer8 (``todo:case:r7_duty_tolerance``).
    * - R8
      - A transmission-gate divider stage had 3.5 ps of slack at ss_hot.
      - major
      - Faster stages and a stated maximum clock 10 % above 1.6 GHz at ss_hot and VDD minus 10 %.
-     - Not built (``todo:cell:lo8``). S2 notes that a larger switch also loads the divider's gates.
+     - The stated maximum clock is 1.76 GHz. The lo8 schematic works up to 2.17 GHz at ss_hot and 1.62 V, and its slowest stage (stage 0, behind the NOR) settles 128.5 ps before the opposite phase opens at 1.76 GHz (``doc/lo8_sky130.md``). Layout capacitance is not in these figures (``todo:cell:lo8``). S2 notes that a larger switch also loads the divider's gates.
    * - R9
      - HRR read on I only, and separate yield rows for HRR3 and HRR5.
      - major
@@ -86,7 +86,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Recovery from illegal ring states is promised but only reset and one power-up state are run; two tokens four stages apart would circulate for ever.
      - major
      - The ring is started from every stored state in both clock phases, by logic enumeration or initial conditions, and must hold one token within the stated number of periods.
-     - Not built. Rule carried by ``todo:case:s6_ring_states``.
+     - ``benches/probes/lo8_states.tcl`` evaluates the logic of ``cells/lo8.spice`` from every stored state: all 512 ring states in both clock phases and all 8192 ring and synchroniser states reach the legal cycle within 3 clock periods, none stays illegal. 36 transistor-level starts (empty, full, two tokens four stages apart, adjacent tokens, one random state, cold start) at three corners agree (``doc/lo8_sky130.md``). The divider bench's power-up run starts every node at 0 V.
    * - T1
      - At 0.5 dB sigma the estimate plus two sigma passes only a true NF of 9.0 dB (F 7.94). F before the Gm units at ss_hot is 7.91, which leaves F_Gm about 0.03 instead of 1.69, some sixty times the budgeted Gm power. The noise bench also came after rfcore, so the Gm count would have been fixed before the binding method was known.
      - critical
@@ -111,4 +111,4 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Latches clocked straight from CKP and CKN draw their charge from the bench's clock sources, not from VDD: 1.1 to 1.6 mW for the pair at 90 to 130 fF a phase (an estimate), 1.98 V and 1.6 GHz, so power_mw could print 10.8 mW for a block that draws 12.4 mW.
      - major
      - lo8 buffers the clock from VDD at its input, and power_mw adds the mean power delivered by the CKP and CKN sources.
-     - Not built. The clock input buffer of ``lo8`` and power_mw of the rf_max benches (``todo:cell:lo8``, ``todo:bench:rf_max``); rule carried by ``todo:case:t5_clock_power``, and written into lo8's description when its input buffer is drawn.
+     - lo8 buffers CKP and CKN with three inverters from VDD, so each pin takes 3.3 to 3.5 fF (``doc/lo8_sky130.md``). power_mw of the rf benches on mixer8 is not built (``todo:bench:rf_max``); rule carried by ``todo:case:t5_clock_power``.

@@ -136,4 +136,38 @@ test divider-13 {the divider bench runs end to end on a stand-in lo8 and reads t
     divider_misses $figures {phases_ok {1 0} order_ok {1 0} min_gap_ps {20 1} skew_ps {0 0.1}}
 } -result {}
 
+# SEVERAL RUNS IN ONE FOLDER
+# The bench deck lists its release and power-up runs in divider.runs; each is measured in turn.
+proc divider_runs {names} {
+    set folder [file join [temporaryDirectory] divider_runs]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        foreach {name deck} $names {
+            exec timeout 600 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file join $::divider_cases $deck.sp] 2>@1
+            if {[file exists [file join $folder divider.wave]]} {
+                file rename [file join $folder divider.wave] [file join $folder $name.wave]
+                file rename [file join $folder divider.window] [file join $folder $name.window]
+            }
+        }
+        set channel [open [file join $folder divider.runs] w]
+        puts $channel [join [dict keys $names] \n]
+        close $channel
+        if {[catch {exec tclsh [file join $::root benches divider_measure.tcl] $folder 2>@1} output]} {
+            return [list error $output]
+        }
+        return [regexp -all -inline {(?n)^phases_ok = \S+$} $output]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test divider-14 {each listed run is measured, a failing one among good ones shows} -body {
+    divider_runs {first correct second overlap20 third correct}
+} -result {{phases_ok = 1} {phases_ok = 0} {phases_ok = 1}}
+
+test divider-15 {a listed run without its waveforms fails the measurement} -body {
+    divider_runs {first correct second absent7}
+} -match glob -result {error {divider_measure: no */second.window*}}
+
 cleanupTests

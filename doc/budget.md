@@ -130,6 +130,10 @@ CPU is ngspice's "Total analysis time" and wall is the whole command, which extr
 
 The gm_array bench holds the extracted `gm_s1` (1408 devices) and runs one operating point and three AC points. With capacitance-only extraction one run took 1.4 to 1.7 s of analysis at tt and ss_hot and 46 s at ff_cold, where the operating point still needed a gmin search. With wire resistance the extracted netlist holds 70243 resistors and 19062 capacitors, and one run at tt took 231 s of analysis. Before the bench guessed the bias nets with `.nodeset`, that run had not finished its operating point after 20 minutes. No row holds the bench, so `signoff run` does not run it.
 
+## Divider
+
+One run of the divider bench holds the schematic of lo8 and runs six transients of about 24 clock periods each at a 2 ps maximum step (five reset releases and a power-up). At tt and 1.62 V a transient took 5.0 to 7.3 s of analysis and a run 41 s (`signoff sim signoff/frontend_sky130.toml divider --corner tt --schematic --samples 0`). The two divider rows make 43 runs, about 29 CPU minutes, against the plan's 43 runs of 15 s. `signoff run --only spec` with every row took 5 min 27 s of wall time on 8 CPUs. The layout of lo8 will add wiring capacitance and devices to each run.
+
 ## Against the plan
 
 | Plan item | Target | Measured on mixcore_s5 | Verdict |

@@ -8,12 +8,13 @@ The divider bench clocks lo8 from ideal differential sources at its stated maxim
 
 | Parameter | Default | Sets |
 |---|---|---|
-| fclock | 1.76 GHz | clock at 4 f_LO, a placeholder (1.6 GHz plus 10 %) until lo8 states its maximum |
+| fclock | 1.76 GHz | clock at 4 f_LO, lo8's stated maximum (1.6 GHz plus 10 %) |
 | clockedge | 30 ps | edges of CKP, CKN and RSTB |
-| trelease | 8.25 clock periods | RSTB release, a quarter clock period after a CKP rise |
+| release1 to release5 | 8 clock periods minus and plus 10 ps, 8.5 periods minus and plus 10 ps, 8.25 periods | RSTB release in each of the five reset runs: 10 ps either side of a CKP rise and of a CKP fall, and a quarter period after a rise |
+| powerup | 0 | 1 in the last run, which holds RSTB high and starts every node at 0 V (`uic`) |
 | cload | 20 fF | load on each LO output |
 | vswitch | 0.6 V | switch threshold |
-| settle | trelease plus 8 LO periods | earliest start of the window |
+| settle | release plus 4 clock periods | earliest start of the window, one clock period more than lo8 needs to its first LO0 pulse and to recover from any state |
 | periods | 4 | LO periods in the window |
 | maxstep | 2 ps | largest time step |
 
@@ -60,19 +61,13 @@ divider-13 shows only that the deck, its include and the post script work togeth
 
 ## Sign-off entry
 
-Once lo8 is in the library, the bench is added to `signoff/frontend_sky130.toml` as
+The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"`. One run of the deck is six transients (five reset releases and the power-up), which the deck lists in `divider.runs`, and the post script measures each in turn and prints the four figures for each. A listed run whose files are missing fails the measurement before anything is printed (test divider-15), and a failing run among good ones shows as its own phases_ok (divider-14). lo8 has no layout yet, so `layout = ""` in its `[[cell]]` entry lets the rows divider_yield and divider_corners run on the schematic as items divider_yield/schematic and divider_corners/schematic, while the rows themselves stay on the pending list.
 
-    [[bench]]
-    name = "divider"
-    deck = "benches/divider.sp"
-    post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"
-
-with fclock set to lo8's stated maximum clock. The rows divider_yield and divider_corners read divider.phases_ok.
+`signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 samples at tt and of the three corners, all at 1.62 V. One run at tt (`signoff sim ... divider --corner tt --schematic --samples 0`) read a least gap of 45.8 ps at 0.6 V and a skew of 1.2 ps in all six transients, and took 5.0 to 7.3 s of analysis a transient, 41 s a run.
 
 ## Not yet covered
 
-- The deck has not run on lo8, which does not exist yet.
+- The deck holds the schematic of lo8, without layout capacitance.
 - The error of the linear interpolation on lo8's own edges at a 2 ps step is not measured. It should be checked once against a run with a much finer step.
-- The default settle is not tied to lo8's start-up time.
-- The deck releases RSTB at one time. The sweep of the release across a clock period, the power-up run without reset and the starts from every stored ring state are still to be added.
+- The deck releases RSTB at five times a run. The 28-point sweep and the starts from every stored ring state are in lo8's own runs (`doc/lo8_sky130.md`), not in this bench.
 - skew_ps averages each phase over the window, so a difference from one period to the next is not in it.

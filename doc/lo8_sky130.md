@@ -119,3 +119,7 @@ The cell is unchanged since commit 0b8e3ef. Every run used `benches/lo8.sh` with
 | recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 6636bee |
 
 A steady run takes 2 to 6 s of analysis time.
+
+## Sign-off on the schematic
+
+The divider bench (`doc/divider_bench.md`) holds this schematic at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). Both rows stay pending until lo8 has a layout.
