@@ -29,9 +29,10 @@ xdut bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 ip in qp qn ibias vdd 0 gm_s1
 
 * A guess at the bias nets spares the operating point a gmin search on the extracted array.
 * Some mismatch samples with wire resistance need more than ngspice's 100 Newton steps from
-* the guess; the gmin search that follows took about 45 minutes in one of them.
+* the guess. KLU solves the 70000 resistors of that netlist where the default sparse solver
+* took 45 minutes and ended on a wrong operating point in one sample.
 .nodeset v(xdut.vbn)=0.64 v(xdut.vbp)={0.4*vdd} v(xdut.ro)={vdd/2}
-.options itl1=1000
+.options itl1=1000 klu
 
 .csparam baseband = {baseband}
 

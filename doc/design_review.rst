@@ -101,7 +101,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - The replica's own nmos-pmos offset is common to every Gm unit. In weak inversion 1 mV moves a unit's current by about 2.7 %; with 10 by 0.5 um devices and about 5 mV um of Pelgrom coefficient (an estimate) that is about 8.6 % at one sigma, about 0.39 mA into the VDD/2 loads at 4.5 mA of unit current, which the bench's ideal loads absorb.
      - major
      - The replica is a common-centroid array of at least 16 unit inverters placed among the units; the largest load current over the mismatch samples is printed against a datasheet limit.
-     - ``gm_s1`` places the 16 replica inverters (``gm_replica``) at both ends of the eight rows of units, so that their centroid is the array's centre. Its bench ``gm_array`` prints the largest DC into the four output holders (``load_max``). On the array extracted with wire resistance, 19 samples at tt under the kit's mismatch read at most 13.2 uA (mean 4.7, sigma 2.7 uA) against the datasheet's 20 uA (``doc/gm_array_sky130.md``). The schematic bias bench ``sh benches/gm_bias_mismatch.sh`` reads at most 379 nA for one unit over 20 samples (``doc/gm_bias_sky130.md``). One sample of the array reached two operating points, which is not resolved.
+     - ``gm_s1`` places the 16 replica inverters (``gm_replica``) at both ends of the eight rows of units, so that their centroid is the array's centre. Its bench ``gm_array`` prints the largest DC into the four output holders (``load_max``). On the array extracted with wire resistance, 19 samples at tt under the kit's mismatch read at most 13.2 uA (mean 4.7, sigma 2.7 uA) against the datasheet's 20 uA (``doc/gm_array_sky130.md``). The schematic bias bench ``sh benches/gm_bias_mismatch.sh`` reads at most 379 nA for one unit over 20 samples (``doc/gm_bias_sky130.md``). The twentieth sample did not finish within 30 minutes with the default sparse solver; with KLU its operating point reads 2.29 uA at most.
    * - T4
      - Switch k's noise reaches only BB_k. On I with 5:7:5 the switch noise weighs 2 x 49 + 4 x 25 = 198 units; eight times one switch gives 392 from BB0, 200 from BB1 and 0 from BB2, so a part at 10.0 dB reads 12.0 or 6.1 dB.
      - major

@@ -70,14 +70,24 @@ namespace eval ::pip::k {
         res_space       0.48
     }
 
-    # xhigh_po segments at the kit's one width, and the space between Gm parts
+    # Rows of logic cells over a channel: space between cells, metal 3 tracks and supply tracks
+    array set rule {
+        row_gap         3.0
+        track_w         0.6
+        track_s         0.4
+        track_margin    1.0
+        supply_track_w  3.0
+    }
+
+    # xhigh_po segments at the kit's one width, the space between Gm parts, and the space that
+    # unrelated metal 3 keeps from a MIM capacitor (capm.11 asks 1.34 um)
     array set rule {
         xres_w          0.35
         xres_space      0.48
         xres_lmin       0.5
         xres_lmax       60.0
         gm_gap          3.0
-        capm_m3         2.0     ;# unrelated metal 3 kept from a MIM capacitor, capm.11 is 1.34
+        capm_m3         2.0
     }
 
     # high_po segments at 0.69 um, for matched chains

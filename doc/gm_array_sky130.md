@@ -72,7 +72,7 @@ The power at ff_cold is the Gm power of the smallest size. The note "Gm unit on 
 
 The datasheet gives at most 20 uA of DC into any one output holder, 6 % of the 337 uA that the 17 units of an output carry. The next stage must sink or source that much at VDD/2. The worst of the 19 samples is 13.2 uA. Part of it is the replica's own offset, which every unit shares (case T3), and part the units' own mismatch. This run does not split the two.
 
-Sample 4 did not finish within signoff's 30 minutes. Its operating point was first found after a gmin search of about 45 minutes (1.758 mA of supply current, 6.58 uA into IP). A copy of the same deck that allowed 1000 Newton steps from the bench's guess reached another operating point in under 4 minutes (1.650 mA, 2.29 uA into QN, HRR3 of 41.4 dB on I). The bench now allows 1000 Newton steps, but in a second run of the 20 samples sample 4 had not finished its first operating point after 27 minutes of CPU, when it was stopped. Two operating points of one sample mean that the bias loop or the extracted network can settle in more than one state, which is not resolved.
+Sample 4 did not finish within signoff's 30 minutes. With ngspice's default sparse solver its operating point was first found after a gmin search of about 45 minutes, at 1.758 mA of supply current and 6.58 uA into IP. Two runs of an operating point alone on the same netlist with the KLU solver, one by Newton from the bench's guess and one by a gmin search without the guess, both ended at 1.650 mA with VBN 0.6415 V, VBP 0.7271 V and RO 0.8992 V, and 2.29 uA into QN. We take the 1.758 mA point as a failure of the sparse solver on the 70000-resistor netlist, and the bench now asks for KLU and 1000 Newton steps. The 20 samples have not been run again with it.
 
 The rejection here is that of the weights only. With the windows of the switches, 5:7:5 leaves 47.8 and 52.3 dB at best, and the rf_min rows judge the whole chain against 30 dB.
 
