@@ -161,10 +161,11 @@ proc pip::load_cell {name} {
     magic::load $name
 }
 
-# Places an instance of a cell with its origin at (x, y).
-proc pip::place {cell instance x y} {
+# Places an instance of a cell with its origin at (x, y), turned by Magic's orientation
+# (v mirrors y) if one is given.
+proc pip::place {cell instance x y {orient ""}} {
     magic::box values [um $x] [um $y] [um $x] [um $y]
-    set inst [magic::getcell $cell child 0 0 parent [um $x] [um $y]]
+    set inst [magic::getcell $cell {*}$orient child 0 0 parent [um $x] [um $y]]
     magic::select cell $inst
     magic::identify $instance
     magic::select clear
