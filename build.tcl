@@ -41,6 +41,10 @@ proc build_all {} {
 
     # GM UNITS OF ONE WEIGHT SET
     pip::gm_array_cell -a 5 -b 7 -size 1
+
+    # LO GENERATOR LATCHES
+    pip::lo8_latch_cell
+    pip::lo8_latch_reset_cell
 }
 
 if {[catch build_all message]} {

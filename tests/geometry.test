@@ -79,4 +79,30 @@ test bias-1 {the bias cell's ports are 2 um metal 4 squares on its top edge, in 
     removeDirectory bias1_out
 } -result {IBIAS metal4 1 1 1 VBN metal4 1 1 1 VBP metal4 1 1 1 RO metal4 1 1 1 VDD metal4 1 1 1 VSS metal4 1 1 1}
 
+test latch-1 {every port of both latches is a metal 4 label on the cell's bottom edge} -setup {
+    set out [makeDirectory latch1_out]
+} -body {
+    lassign [run_magic "set pip::out [list $out]
+        foreach cell {lo8_latch lo8_latch_reset} {
+            pip::\${cell}_cell
+            puts \"BOTTOM \$cell \[lindex \[pip::bbox \$cell\] 1\]\"
+        }"] code output
+    set result {}
+    foreach {-> cell bottom} [regexp -all -inline {BOTTOM (\S+) (\S+)} $output] {
+        set channel [open [file join $out sky130 mag $cell.mag]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set ports {}
+        foreach line $lines {
+            if {[regexp {^rlabel (\S+) -?\d+ (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} $line -> layer y1 net]} {
+                lappend ports $net [list $layer [expr {abs($y1 * 0.005 - $bottom) < 1e-6}]]
+            }
+        }
+        lappend result $cell [lsort -stride 2 -index 0 $ports]
+    }
+    set result
+} -cleanup {
+    removeDirectory latch1_out
+} -result {lo8_latch {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_reset {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} RST {metal4 1} VDD {metal4 1} VSS {metal4 1}}}
+
 cleanupTests

@@ -90,6 +90,16 @@ namespace eval ::pip::k {
         capm_m3         2.0
     }
 
+    # lo8 latch rows: fet pitch, metal 2 track pitch, space between spans on one track, track
+    # centres from the diffusion or gate pad, and the n well kept from the p ring below
+    array set rule {
+        lo8_pitch       1.1
+        lo8_track_pitch 0.6
+        lo8_track_s     0.3
+        lo8_track_gap   0.55
+        lo8_well_gap    0.4
+    }
+
     # high_po segments at 0.69 um, for matched chains
     array set rule {
         hres_w          0.69

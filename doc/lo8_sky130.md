@@ -1,6 +1,6 @@
 # LO generator lo8 on SKY130 (schematic)
 
-lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. There is no layout yet, so every figure below is a schematic figure without wiring capacitance.
+lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. lo8 itself has no layout yet, so every figure below is a schematic figure without wiring capacitance. Only the latches are drawn so far (see the last section).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -123,3 +123,38 @@ A steady run takes 2 to 6 s of analysis time.
 ## Sign-off on the schematic
 
 The divider bench (`doc/divider_bench.md`) holds this schematic at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). Both rows stay pending until lo8 has a layout.
+
+## Layout of the latches
+
+`lo8_latch` and `lo8_latch_reset` are drawn by `pip::lo8_latch_cell` and `pip::lo8_latch_reset_cell` in `lib/pip/blocks/lo8_latch.tcl`, from the subcircuits of the same names with their sizes unchanged. LVS compares them against `cells/lo8.spice`.
+
+The floorplan is the same for both cells:
+
+- Every fet is a one-finger device from the kit generator. The nfets stand in one row in a p ring on VSS, and the pfets in one row in an n well and n ring on VDD above it.
+- The pfet row is mirrored, so the gate tracks of both rows face each other across the two rings. Drains and sources go the other way, down (nfets) or up (pfets) on metal 1 to metal 2 tracks, and the supply strips run straight onto their ring.
+- Series fets sit side by side in stack order, so n1, n4, p1, p3 and p4 are short metal 2 tracks.
+- Every net that leaves a row has a metal 3 column, placed over the nfet that it gates. The columns are 1.1 um apart.
+- Every port is a 0.6 um metal 4 stub that ends on the bottom edge, as in the Gm cells. VSS leaves from the lower left corner of the p ring and VDD from the lower right corner of the n ring.
+
+Because the gate bands meet in the middle, the CK and CKB columns only span the gap between the rings, and most of their wiring is the metal 4 stub down to the bottom edge.
+
+| Cell | Size | Wiring, all nets | Wiring on CK | Wiring on CKB |
+|---|---|---|---|---|
+| lo8_latch | 8.02 x 20.34 um | 37.7 fF | 4.1 fF | 3.8 fF |
+| lo8_latch_reset | 9.12 x 15.74 um | 33.6 fF | 3.4 fF | 3.2 fF |
+
+The wiring is the extracted capacitance (no wire resistance) that pex writes, summed over the coupling capacitors that touch the net.
+
+The stub ends lie on the bottom edge at y = -3.455 um. Their centres in x, in the cell's own coordinates, are:
+
+| Port | lo8_latch | lo8_latch_reset |
+|---|---|---|
+| VSS | -1.21 um | -1.21 um |
+| D | 0 | 0 |
+| CK | 1.1 um | 1.1 um |
+| CKB | 2.2 um | 2.2 um |
+| Q | 3.3 um | 3.3 um |
+| RST | | 5.5 um |
+| VDD | 5.79 um | 6.89 um |
+
+Both cells passed drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef`, with 10 devices and 6 ports matched in `lo8_latch` and 12 devices and 7 ports in `lo8_latch_reset`. `make rings KIT=sky130` passed both with a least enclosure of 0.760 um. Test `latch-1` in `tests/geometry.test` checks that every port label lies on metal 4 at the bottom edge.
