@@ -100,6 +100,11 @@ namespace eval ::pip::k {
         lo8_well_gap    0.4
     }
 
+    # Rows of fets in one ring, and the space between a p ring and an n well
+    array set rule {
+        row_space       0.30
+    }
+
     # high_po segments at 0.69 um, for matched chains
     array set rule {
         hres_w          0.69

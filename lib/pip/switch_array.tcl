@@ -74,6 +74,13 @@ proc pip::fet_straps {strips half units dummies} {
     set grow [rule via1_end]
     set inset [expr {$half - 0.2 > [rule m2_wide] ? [rule m2_wide_s] / 2.0 + $grow : 0.10}]
     set spans [dict create A [list $inset [expr {$half - $inset}]] B [list [expr {-$half + $inset}] [expr {-$inset}]]]
+
+    # A lone finger below switch_wmin has its two straps side by side at full height, since
+    # half its width would leave too short a via1.
+    if {$units == 1 && $dummies == 0 && 2 * $half < [rule switch_wmin]} {
+        set span [list [expr {-$half + $inset}] [expr {$half - $inset}]]
+        set spans [dict create A $span B $span]
+    }
     set reach [dict create A {1e9 -1e9} B {1e9 -1e9}]
     for {set s 0} {$s <= $units + 2 * $dummies} {incr s} {
         set net [strip_net $s $units $dummies]
@@ -171,4 +178,70 @@ proc pip::switch_array {args} {
 # Grid cell: a switch array written out with its views and netlist.
 proc pip::switch_array_cell {args} {
     return [write_cell [switch_array {*}$args] {A B G VSS}]
+}
+
+# Fets of one type side by side, each with the gate bar and straps of switch_array, in one
+# ring: p for nfets, n with its well for pfets. Devices are {w fingers} pairs, and each
+# entry of fets gives one device's offset, gate and straps in the row's coordinates.
+proc pip::fet_row {name type l devices} {
+    set cells {}
+    foreach device $devices {
+        lassign $device w fingers
+        set cell [generate [k::generator $type] w $w l $l nf $fingers guard 0 topc 1 botc 1 \
+                      viagate 0 full_metal 1]
+        lappend cells $cell [rects $cell]
+    }
+
+    new_cell $name
+    set x 0.0
+    set all {}
+    set padtop 0.0
+    set fets {}
+    foreach device $devices {cell shapes} $cells {
+        lassign $device w fingers
+        lassign [extent $shapes] ex1 ey1 ex2 ey2
+        if {[llength $fets]} {set x [grid [expr {$x - $ex1}]]}
+        place $cell [expr {[llength $fets] ? "dev[llength $fets]" : "dev"}] $x 0
+        set moved [dict create]
+        dict for {layer list} $shapes {
+            dict set moved $layer [lmap r $list {
+                lassign $r x1 y1 x2 y2
+                list [expr {$x1 + $x}] $y1 [expr {$x2 + $x}] $y2
+            }]
+        }
+        set gates [lsort -real -index 0 [dict get $moved [expr {$type eq "nfet" ? "nmos" : "pmos"}]]]
+        set strips [lsort -real -index 0 [dict get $moved [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]]]
+        set half [expr {$w / 2.0}]
+
+        # Below poly_bar the generator's own gate contacts are wider than the finger, and the
+        # pfet's reach further out than the nfet's, so the bar keeps its space from them.
+        set top [expr {$half + 0.44}]
+        if {$l < [rule poly_bar]} {
+            set top [expr {max($top, [lindex [extent [dict create poly [dict get $shapes poly]]] 3])}]
+        }
+        set padtop [expr {max($padtop, $top)}]
+        set bar [fet_gate $gates 0 $fingers $half $top]
+        set straps [fet_straps $strips $half $fingers 0]
+        lappend fets [dict create x $x gate [dict get $bar gate] straps $straps]
+        lappend all [list [expr {min($ex1 + $x, [dict get $bar x1])}] $ey1 \
+                         [expr {max($ex2 + $x, [dict get $bar x2])}] [lindex [dict get $bar gate] 3]]
+        set x [expr {$x + $ex2 + [rule row_space]}]
+    }
+
+    # ring, and for pfets its well
+    lassign [extent [dict create all $all]] ex1 ey1 ex2 gy2
+    set ix1 [grid [expr {$ex1 - 0.1}]]
+    set ix2 [grid [expr {$ex2 + 0.1}]]
+    set iy1 [grid [expr {-$padtop - 0.1}]]
+    set iy2 [grid [expr {$gy2 + 0.1}]]
+    set width [expr {$ix2 - $ix1}]
+    set height [expr {$iy2 - $iy1}]
+    set ringtype [expr {$type eq "nfet" ? "p" : "n"}]
+    set ring [guard_ring -type $ringtype -width $width -height $height -name ${name}_ring]
+    load_cell $name
+    place $ring ring $ix1 $iy1
+    lassign [ring_geometry $width $height] rx1 ry1 rx2 ry2
+    set box [list [expr {$ix1 + $rx1}] [expr {$iy1 + $ry1}] [expr {$ix1 + $rx2}] [expr {$iy1 + $ry2}]]
+    if {$ringtype eq "n"} {paint nwell {*}$box}
+    return [dict create name $name ring $box fets $fets]
 }

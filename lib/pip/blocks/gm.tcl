@@ -44,43 +44,12 @@ proc pip::gm_replica_devices {params} {
         [list XMP {RO VBP VDD VDD} [k::model pfet] $fet]]
 }
 
-# PFET: the gate bar and straps of switch_array, in an n well and n ring
+# PFET: one device of fet_row
 proc pip::gm_pfet {name w l fingers} {
-    set device [generate [k::generator pfet] w $w l $l nf $fingers guard 0 topc 1 botc 1 \
-                    viagate 0 full_metal 1]
-    set shapes [rects $device]
-    set gates [lsort -real -index 0 [dict get $shapes pmos]]
-    set strips [lsort -real -index 0 [dict get $shapes pdiffc]]
-    set half [expr {$w / 2.0}]
-    set padtop [expr {$half + 0.44}]
-
-    new_cell $name
-    place $device dev 0 0
-
-    # gate bar above the top pad row, straps as in switch_array
-    set bar [fet_gate $gates 0 $fingers $half $padtop]
-    set gate [dict get $bar gate]
-    set ax1 [dict get $bar x1]
-    set ax2 [dict get $bar x2]
-    set straps [fet_straps $strips $half $fingers 0]
-
-    # n ring and its well
-    lassign [extent $shapes] ex1 ey1 ex2 ey2
-    set ix1 [grid [expr {min($ex1, $ax1) - 0.1}]]
-    set ix2 [grid [expr {max($ex2, $ax2) + 0.1}]]
-    set iy1 [grid [expr {-$padtop - 0.1}]]
-    set iy2 [grid [expr {[lindex $gate 3] + 0.1}]]
-    set width [expr {$ix2 - $ix1}]
-    set height [expr {$iy2 - $iy1}]
-    set ring [guard_ring -type n -width $width -height $height -name ${name}_ring]
-    load_cell $name
-    place $ring ring $ix1 $iy1
-    lassign [ring_geometry $width $height] rx1 ry1 rx2 ry2
-    paint nwell [expr {$ix1 + $rx1}] [expr {$iy1 + $ry1}] [expr {$ix1 + $rx2}] [expr {$iy1 + $ry2}]
-
-    return [dict create name $name gate $gate \
-                ring [list [expr {$ix1 + $rx1}] [expr {$iy1 + $ry1}] [expr {$ix1 + $rx2}] [expr {$iy1 + $ry2}]] \
-                straps $straps]
+    set row [fet_row $name pfet $l [list [list $w $fingers]]]
+    set fet [lindex [dict get $row fets] 0]
+    return [dict create name $name gate [dict get $fet gate] ring [dict get $row ring] \
+                straps [dict get $fet straps]]
 }
 
 # Via stack on a ring side, with a metal 2 bar from the strap out to it.
