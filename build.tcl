@@ -45,6 +45,13 @@ proc build_all {} {
     # LO GENERATOR LATCHES
     pip::lo8_latch_cell
     pip::lo8_latch_reset_cell
+
+    # LO GENERATOR GATES
+    foreach name [dict keys [pip::lo8_inv_sizes]] {
+        pip::lo8_inv_cell $name
+    }
+    pip::lo8_nor4_cell
+    pip::lo8_phase_cell
 }
 
 if {[catch build_all message]} {

@@ -122,3 +122,24 @@ XMP3 OFF PREVOFF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 XMN4 LO OFF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
 XMP4 LO OFF VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
 .ends lo8_phase
+
+* Inverters of lo8 at the sizes it uses, one a layout cell
+.subckt lo8_inv_0p9 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=0.9 wp=1.8
+.ends lo8_inv_0p9
+
+.subckt lo8_inv_2p5 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=2.5 wp=5.5
+.ends lo8_inv_2p5
+
+.subckt lo8_inv_8 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=8 wp=18
+.ends lo8_inv_8
+
+.subckt lo8_inv_1p5 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=1.5 wp=3.3
+.ends lo8_inv_1p5
+
+.subckt lo8_inv_1p1 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=1.1 wp=2.5
+.ends lo8_inv_1p1

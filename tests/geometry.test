@@ -79,11 +79,11 @@ test bias-1 {the bias cell's ports are 2 um metal 4 squares on its top edge, in 
     removeDirectory bias1_out
 } -result {IBIAS metal4 1 1 1 VBN metal4 1 1 1 VBP metal4 1 1 1 RO metal4 1 1 1 VDD metal4 1 1 1 VSS metal4 1 1 1}
 
-test latch-1 {every port of both latches is a metal 4 label on the cell's bottom edge} -setup {
-    set out [makeDirectory latch1_out]
+test ports-1 {every port of the lo8 latches and gates is a metal 4 label on the cell's bottom edge} -setup {
+    set out [makeDirectory ports1_out]
 } -body {
     lassign [run_magic "set pip::out [list $out]
-        foreach cell {lo8_latch lo8_latch_reset} {
+        foreach cell {lo8_latch lo8_latch_reset lo8_nor4 lo8_phase} {
             pip::\${cell}_cell
             puts \"BOTTOM \$cell \[lindex \[pip::bbox \$cell\] 1\]\"
         }"] code output
@@ -102,7 +102,7 @@ test latch-1 {every port of both latches is a metal 4 label on the cell's bottom
     }
     set result
 } -cleanup {
-    removeDirectory latch1_out
-} -result {lo8_latch {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_reset {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} RST {metal4 1} VDD {metal4 1} VSS {metal4 1}}}
+    removeDirectory ports1_out
+} -result {lo8_latch {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_reset {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} RST {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_nor4 {A {metal4 1} B {metal4 1} C {metal4 1} D {metal4 1} VDD {metal4 1} VSS {metal4 1} Y {metal4 1}} lo8_phase {C {metal4 1} LO {metal4 1} OFF {metal4 1} PREVOFF {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}}}
 
 cleanupTests

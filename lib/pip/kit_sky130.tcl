@@ -103,6 +103,7 @@ namespace eval ::pip::k {
     # Rows of fets in one ring, and the space between a p ring and an n well
     array set rule {
         row_space       0.30
+        ring_space      0.40
     }
 
     # high_po segments at 0.69 um, for matched chains

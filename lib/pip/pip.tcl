@@ -285,7 +285,7 @@ proc pip::via_plate {from to x1 y1 x2 y2} {
 foreach part {guard_ring switch_array res_array unit_row cc_pair mirror} {
     source [file join $pip::dir $part.tcl]
 }
-foreach part {mixcore gm gm_bias lo8_latch} {
+foreach part {mixcore gm gm_bias lo8_latch lo8_gates} {
     source [file join $pip::dir blocks $part.tcl]
 }
 unset part
