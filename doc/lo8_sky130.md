@@ -1,6 +1,6 @@
 # LO generator lo8 on SKY130 (schematic)
 
-lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. lo8 itself has no layout yet, so every figure below is a schematic figure without wiring capacitance. Only the latches are drawn so far (see the last section).
+lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. Its latches and gates are drawn as cells (sections Layout of the latches and Layout of the gates), and every figure below is a schematic figure without wiring capacitance.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -97,6 +97,33 @@ Mean VDD current over one LO period, with the 20 fF loads. The clock pins add no
 | ff_cold | 1.62 V | 1.126 mA | 1.239 mA | 3.31 fF |
 
 At ff_cold, 1.98 V and 1.6 GHz lo8 takes 2.81 mW, against the 1.8 mW that the architecture's budget table gives the whole LO path at ff_cold. Most of it is the clock buffers and the latch clocks at 1.6 GHz. This is open, and it grows with the rfcore drivers.
+
+## Layout of the gates
+
+The inverters, the NOR4 and the phase gate are drawn as layout cells in `lib/pip/blocks/lo8_gates.tcl`, and `make` builds them. Each cell holds its nfets in one p ring on VSS and its pfets in one n well inside an n ring on VDD, the p ring on the left and the n ring to its right with the tops of the two rings level. The fets come from the kit's generator, all at L 0.15 um, and `pip::fet_row` places the fets of one ring side by side, each with the gate bar and metal 2 straps of `switch_array`. The wiring is the same in every cell:
+
+- Sources run out to a ring side on metal 2, and a pfet's drain crosses on metal 2 to the source of the next pfet of a series stack.
+- Drains drop on metal 2 to a bar under both rings. The phase gate has two bars, LO inside and OFF outside.
+- An input joins its nfet gate to its pfet gate over a metal 3 bar above the rings, a level each (0.9 um apart).
+- Every port is a 0.6 um metal 4 stub that ends on the bottom edge of the cell, as on the Gm units, so that the lo8 row can drop each one onto its track in the channel below. VSS leaves from the lower left corner of the p ring and VDD from the lower right corner of the n ring.
+
+The fets of one ring are 0.3 um apart (rule `row_space`) and the p ring is 0.4 um from the n well (`ring_space`).
+
+| Cell | Schematic | nfets | pfets | Size (um) | Wiring |
+|---|---|---|---|---|---|
+| `lo8_inv_0p9` | lo8_inv 0.9/1.8 | 0.9 | 1.8 | 6.855 x 7.17 | 8.4 fF |
+| `lo8_inv_2p5` | lo8_inv 2.5/5.5 | 2 fingers of 1.25 | 2 fingers of 2.75 | 7.895 x 8.12 | 10.7 fF |
+| `lo8_inv_8` | lo8_inv 8/18 | 4 fingers of 2 | 4 fingers of 4.5 | 9.815 x 9.87 | 19.1 fF |
+| `lo8_inv_1p5` | lo8_inv 1.5/3.3 | 1.5 | 3.3 | 6.855 x 8.67 | 10.2 fF |
+| `lo8_inv_1p1` | lo8_inv 1.1/2.5 | 1.1 | 2.5 | 6.855 x 7.87 | 9.2 fF |
+| `lo8_nor4` | lo8_nor4 | 4 of 1.1 (A, B, C, D) | 4 of 4 in series (D, C, B, A from the left) | 14.115 x 11.85 | 33.7 fF |
+| `lo8_phase` | lo8_phase | 3 of 4 in series (Q, C, PREVOFF), driver 3.5 | driver 2 fingers of 3.75, then 2.5, 4 and 2.5 (Q, C, PREVOFF) | 14.635 x 11.85 | 37.1 fF |
+
+Widths are in um. Wiring is the capacitance of the extracted wiring without resistance, as signoff's pex gives it.
+
+Each inverter size has a wrapper subcircuit of the cell's name at the end of `cells/lo8.spice` (for example `lo8_inv_2p5`, which holds one `lo8_inv` with wn=2.5 and wp=5.5), and signoff compares every cell with the subcircuit of its name there. The series devices are separate fets joined in metal, so the stacks match the schematic device for device. The fingers of the 2.5/5.5 and 8/18 inverters are parallel devices, which signoff's LVS merges with their widths summed, as the kits' netgen set-ups do, so it holds W 8 and 18 um against the schematic's single devices.
+
+`signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef -v` passed drc, lvs, pex and lef for all seven cells and for every other cell of the configuration, and `make rings KIT=sky130` passed them with a least enclosure of 0.760 um. Test `gates-1` shows that every port of `lo8_nor4` and `lo8_phase` is a metal 4 label on the cell's bottom edge.
 
 ## Open points
 
