@@ -52,6 +52,9 @@ proc build_all {} {
     }
     pip::lo8_nor4_cell
     pip::lo8_phase_cell
+
+    # LO GENERATOR
+    pip::lo8_cell
 }
 
 if {[catch build_all message]} {

@@ -16,7 +16,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Two one-hot rings on opposite clock edges fire out of order when RSTB is released in the wrong half period, and adjacent phases overlap by about 19 ps.
      - critical
      - One ring whose stages alternate clock edges, RSTB synchronised to the clock, recovery from illegal states, a designed dead time at the switch threshold.
-     - The schematic ``cells/lo8.spice`` has one ring of eight latches on alternating clock phases, RSTB synchronised by two flops, stage 0 fed by NOR(q1, q3, q5) and phase gates that wait for the previous phase. The ``divider`` bench releases RSTB 10 ps either side of a CKP rise and fall and a quarter period after a rise, and runs a power-up without reset. ``signoff run`` reads phases_ok 1 in every run on the schematic at 1.76 GHz and 1.62 V, over 40 mismatch samples at tt and at the three corners (rows divider_yield and divider_corners, item /schematic). The least gap at 0.6 V is 45.8 ps at tt. lo8 has no layout yet (``todo:cell:lo8``). The release sweep of 28 points a corner and the dead time at 0.4 V and VDD/2 are in ``doc/lo8_sky130.md``.
+     - The schematic ``cells/lo8.spice`` has one ring of eight latches on alternating clock phases, RSTB synchronised by two flops, stage 0 fed by NOR(q1, q3, q5) and phase gates that wait for the previous phase. The ``divider`` bench releases RSTB 10 ps either side of a CKP rise and fall and a quarter period after a rise, and runs a power-up without reset. ``signoff run`` reads phases_ok 1 in every run on the schematic at 1.76 GHz and 1.62 V, over 40 mismatch samples at tt and at the three corners (rows divider_yield and divider_corners, item /schematic). The least gap at 0.6 V is 45.8 ps at tt. The drawn lo8 is clean in drc, lvs, pex and lef but fails both rows after extraction, so they are pending (``doc/lo8_sky130.md``, Layout of lo8). The release sweep of 28 points a corner and the dead time at 0.4 V and VDD/2 are in ``doc/lo8_sky130.md``.
    * - R2
      - Rsw rises from tt to ss_hot, so NF at ss_hot and power at ff_cold cannot both be met as first sized.
      - critical
@@ -51,7 +51,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - A transmission-gate divider stage had 3.5 ps of slack at ss_hot.
      - major
      - Faster stages and a stated maximum clock 10 % above 1.6 GHz at ss_hot and VDD minus 10 %.
-     - The stated maximum clock is 1.76 GHz. The lo8 schematic works up to 2.17 GHz at ss_hot and 1.62 V, and its slowest stage (stage 0, behind the NOR) settles 128.5 ps before the opposite phase opens at 1.76 GHz (``doc/lo8_sky130.md``). Layout capacitance is not in these figures (``todo:cell:lo8``). S2 notes that a larger switch also loads the divider's gates.
+     - The stated maximum clock is 1.76 GHz. The lo8 schematic works up to 2.17 GHz at ss_hot and 1.62 V, and its slowest stage (stage 0, behind the NOR) settles 128.5 ps before the opposite phase opens at 1.76 GHz (``doc/lo8_sky130.md``). Layout capacitance is not in these figures, and the extracted cell does not work at 1.76 GHz (``doc/lo8_sky130.md``, Layout of lo8). S2 notes that a larger switch also loads the divider's gates.
    * - R9
      - HRR read on I only, and separate yield rows for HRR3 and HRR5.
      - major

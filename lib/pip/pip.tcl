@@ -282,10 +282,10 @@ proc pip::via_plate {from to x1 y1 x2 y2} {
 }
 
 # The primitives, then the blocks drawn from them.
-foreach part {guard_ring switch_array res_array unit_row cc_pair mirror} {
+foreach part {guard_ring switch_array res_array unit_row cc_pair mirror channel} {
     source [file join $pip::dir $part.tcl]
 }
-foreach part {mixcore gm gm_bias lo8_latch lo8_gates} {
+foreach part {mixcore gm gm_bias lo8_latch lo8_gates lo8} {
     source [file join $pip::dir blocks $part.tcl]
 }
 unset part

@@ -132,7 +132,7 @@ The gm_array bench holds the extracted `gm_s1` (1408 devices) and runs one opera
 
 ## Divider
 
-One run of the divider bench holds the schematic of lo8 and runs six transients of about 24 clock periods each at a 2 ps maximum step (five reset releases and a power-up). At tt and 1.62 V a transient took 5.0 to 7.3 s of analysis and a run 41 s (`signoff sim signoff/frontend_sky130.toml divider --corner tt --schematic --samples 0`). The two divider rows make 43 runs, about 29 CPU minutes, against the plan's 43 runs of 15 s. `signoff run --only spec` with every row took 5 min 27 s of wall time on 8 CPUs. The layout of lo8 will add wiring capacitance and devices to each run.
+One run of the divider bench holds the schematic of lo8 and runs six transients of about 24 clock periods each at a 2 ps maximum step (five reset releases and a power-up). At tt and 1.62 V a transient took 5.0 to 7.3 s of analysis and a run 41 s (`signoff sim signoff/frontend_sky130.toml divider --corner tt --schematic --samples 0`). The two divider rows make 43 runs, about 29 CPU minutes, against the plan's 43 runs of 15 s. `signoff run --only spec` with every row took 5 min 27 s of wall time on 8 CPUs. On the extracted lo8 a run takes about 55 s of wall time, and `signoff run --only spec` took 5 min 45 s of wall time and 39 CPU minutes, with every divider run failing its measurement.
 
 ## Against the plan
 

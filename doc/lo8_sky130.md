@@ -127,7 +127,7 @@ Each inverter size has a wrapper subcircuit of the cell's name at the end of `ce
 
 ## Open points
 
-- No layout, so no wiring capacitance in any figure.
+- The extracted lo8 does not work at the stated maximum clock (section Layout of lo8). Every figure above is a schematic figure.
 - No mismatch run. The edge sigma goal of about 3 ps (case S4) and the gap under mismatch are for the divider bench with its own measurement.
 - The LO power above the budget line.
 
@@ -149,7 +149,7 @@ A steady run takes 2 to 6 s of analysis time.
 
 ## Sign-off on the schematic
 
-The divider bench (`doc/divider_bench.md`) holds this schematic at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). Both rows stay pending until lo8 has a layout.
+The divider bench (`doc/divider_bench.md`) holds this schematic at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). These runs held the schematic before lo8 had a layout. With the layout in the library the rows hold the extracted cell, which fails them (section Layout of lo8).
 
 ## Layout of the latches
 
@@ -185,3 +185,22 @@ The stub ends lie on the bottom edge at y = -3.455 um. Their centres in x, in th
 | VDD | 5.79 um | 6.89 um |
 
 Both cells passed drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef`, with 10 devices and 6 ports matched in `lo8_latch` and 12 devices and 7 ports in `lo8_latch_reset`. `make rings KIT=sky130` passed both with a least enclosure of 0.760 um. Test `latch-1` in `tests/geometry.test` checks that every port label lies on metal 4 at the bottom edge.
+
+## Layout of lo8
+
+`pip::lo8` places the cells of the schematic in one row and joins them by `pip::channel_row` (`lib/pip/channel.tcl`). Every port stub drops onto a metal 3 track in a channel under the row. Nets that do not overlap share a track (the left-edge rule, tests `track-1` to `track-6`), and VDD and VSS run the whole width on 3 um tracks at the channel's foot. The clock buffers and the synchroniser stand at the left. The ring follows in the folded order 0, 7, 1, 6, (NOR), 2, 5, 3, 4, each latch beside its phase gate, so that every stage is at most two stages from the next. The cell is 378.7 by 37.1 um and passes drc, lvs (216 devices, 13 ports), pex (1222 fF of wiring) and lef in `signoff run signoff/frontend_sky130.toml`, and the ring check.
+
+The extracted cell fails the divider bench. `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` at tt and at ss_hot, both at 1.62 V and 1.76 GHz, found no LO1 crossing in the window at tt and no LO0 pulse after the settling time at ss_hot. A first row order, with the NOR at the start of the ring, failed the same way. We ran copies of the tt deck with parts of the extracted wiring capacitance removed:
+
+| Extracted netlist at tt, 1.62 V, 1.76 GHz | phases_ok | min_gap_ps | skew_ps |
+|---|---|---|---|
+| devices only, no wiring capacitance | 1 | 53.8 | 1.1 |
+| with the capacitance on ck, ckb, cn1, cn2, cp1 and cp2 only | 1 | 68.6 | 23.9 |
+| with the capacitance on the off nets only | 1 | 104.2 | 54.0 |
+| with the capacitance on the LO outputs only | 1 | 56.4 | 3.2 |
+| with the q nets' capacitance to VDD and VSS only | 1 | 54.8 | 0.6 |
+| with the q nets' coupling to other nets only | 1 | 57.8 | 56.7 |
+| with all of the q nets' capacitance | fails | | |
+| with all of it | fails | | |
+
+The clock nets carry about 155 fF of wiring each (ck and ckb span the row), and ck is high for 198 ps of its 569 ps period at tt. Final clock buffers three times wider, and a pair of cross-coupled inverters between ck and ckb, both tried on copies of the extracted netlist, did not make the cell work. The cause is not settled, so the divider rows stay pending and the layout needs another round (shorter clock and q nets, or a ring laid out around its clock spine).
