@@ -203,4 +203,12 @@ The extracted cell fails the divider bench. `signoff sim signoff/frontend_sky130
 | with all of the q nets' capacitance | fails | | |
 | with all of it | fails | | |
 
-The clock nets carry about 155 fF of wiring each (ck and ckb span the row), and ck is high for 198 ps of its 569 ps period at tt. Final clock buffers three times wider, and a pair of cross-coupled inverters between ck and ckb, both tried on copies of the extracted netlist, did not make the cell work. The cause is not settled, so the divider rows stay pending and the layout needs another round (shorter clock and q nets, or a ring laid out around its clock spine).
+The same extracted deck at lower clocks (tt, 1.62 V, `fclock` edited in copies) shows a speed limit rather than a wrong circuit:
+
+| Clock | Transients with phases_ok 1 | min_gap_ps | skew_ps |
+|---|---|---|---|
+| 0.8 GHz | 6 of 6 | 101.8 | 58.3 |
+| 1.2 GHz | 5 of 6, one measurement failed (LO7 still high at an LO0 rise) | 102.6 to 103.1 | |
+| 1.5 GHz | measurement failed (LO1 still high at an LO2 rise) | | |
+
+The schematic reaches 2.48 GHz at tt and 1.62 V, so the wiring of this floorplan costs about half the speed. The clock nets carry about 155 fF of wiring each (ck and ckb span the row), the q nets 19 to 47 fF and the off nets 21 to 50 fF, and ck is high for 198 ps of its 569 ps period at tt and 1.76 GHz. Final clock buffers three times wider, and a pair of cross-coupled inverters between ck and ckb, both tried on copies of the extracted netlist, did not make the cell work. The cause is not settled, so the divider rows stay pending and the layout needs another round (shorter clock and q nets, or a ring laid out around its clock spine).
