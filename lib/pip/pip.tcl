@@ -201,6 +201,17 @@ proc pip::rects {cell} {
     return $result
 }
 
+# Centre of a box {x1 y1 x2 y2}, and of a strap as fet_straps gives it, {x1 x2 y1 y2}
+proc pip::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc pip::strap_centre {strap} {
+    lassign $strap x1 x2 y1 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 # Bounding box of a cell with its subcells, in um.
 proc pip::bbox {cell} {
     set here [magic::cellname list self]

@@ -66,29 +66,18 @@ proc pip::gm_bias {args} {
         if {[lindex $r 0] > $mx2 && [lindex $r 3] - [lindex $r 1] > 10.0} {set r} else continue}]
     lassign [extent [dict create m4 $strips]] bx1 by1 bx2 by2
 
-    lassign [dict get $filter terminals P] x1 y1 x2 y2
-    set top_y [expr {($y1 + $y2) / 2.0}]
-    set filter_x [expr {($x1 + $x2) / 2.0}]
-    lassign [dict get $filter terminals N] x1 y1 x2 y2
-    set bottom_y [expr {($y1 + $y2) / 2.0}]
+    lassign [centre [dict get $filter terminals P]] filter_x top_y
+    lassign [centre [dict get $filter terminals N]] - bottom_y
     lassign [dict get $filter outline] fx1 fy1 fx2 fy2
     lassign [dict get $filter ring] frx1 fry1 frx2 fry2
     lassign [dict get $nfet ring] nrx1 nry1 nrx2 nry2
-    lassign [dict get $nfet gate] x1 y1 x2 y2
-    set gate_x [expr {($x1 + $x2) / 2.0}]
-    set gate_y [expr {($y1 + $y2) / 2.0}]
-    lassign [dict get $nfet straps B] x1 x2 y1 y2
-    set drain_x [expr {($x1 + $x2) / 2.0}]
-    set drain_y [expr {($y1 + $y2) / 2.0}]
+    lassign [centre [dict get $nfet gate]] gate_x gate_y
+    lassign [strap_centre [dict get $nfet straps B]] drain_x drain_y
     set row [dict get $pair row]
     lassign [dict get $row ring] prx1 pry1 prx2 pry2
     lassign [dict get $pfet ring] lrx1 lry1 lrx2 lry2
-    lassign [dict get $pfet gate] x1 y1 x2 y2
-    set load_gate_x [expr {($x1 + $x2) / 2.0}]
-    set load_gate_y [expr {($y1 + $y2) / 2.0}]
-    lassign [dict get $pfet straps B] x1 x2 y1 y2
-    set load_drain_x [expr {($x1 + $x2) / 2.0}]
-    set load_drain_y [expr {($y1 + $y2) / 2.0}]
+    lassign [centre [dict get $pfet gate]] load_gate_x load_gate_y
+    lassign [strap_centre [dict get $pfet straps B]] load_drain_x load_drain_y
     set well [expr {[rule nwell_w] / 2.0}]
     set rim 0.115                               ;# ring metal 1 past its centre line
 
