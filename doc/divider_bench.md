@@ -61,13 +61,12 @@ divider-13 shows only that the deck, its include and the post script work togeth
 
 ## Sign-off entry
 
-The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"`. One run of the deck is six transients (five reset releases and the power-up), which the deck lists in `divider.runs`, and the post script measures each in turn and prints the four figures for each. A listed run whose files are missing fails the measurement before anything is printed (test divider-15), and a failing run among good ones shows as its own phases_ok (divider-14). lo8 has no layout yet, so `layout = ""` in its `[[cell]]` entry lets the rows divider_yield and divider_corners run on the schematic as items divider_yield/schematic and divider_corners/schematic, while the rows themselves stay on the pending list.
+The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"`. One run of the deck is six transients (five reset releases and the power-up), which the deck lists in `divider.runs`, and the post script measures each in turn and prints the four figures for each. A listed run whose files are missing fails the measurement before anything is printed (test divider-15), and a failing run among good ones shows as its own phases_ok (divider-14). Before lo8 had a layout, `layout = ""` in its `[[cell]]` entry let the rows divider_yield and divider_corners run on the schematic as items divider_yield/schematic and divider_corners/schematic. With the layout in the library the rows hold the extracted lo8, which fails them (`doc/lo8_sky130.md`, Layout of lo8).
 
-`signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 samples at tt and of the three corners, all at 1.62 V. One run at tt (`signoff sim ... divider --corner tt --schematic --samples 0`) read a least gap of 45.8 ps at 0.6 V and a skew of 1.2 ps in all six transients, and took 5.0 to 7.3 s of analysis a transient, 41 s a run.
+On the schematic, `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 samples at tt and of the three corners, all at 1.62 V. One run at tt (`signoff sim ... divider --corner tt --schematic --samples 0`) read a least gap of 45.8 ps at 0.6 V and a skew of 1.2 ps in all six transients, and took 5.0 to 7.3 s of analysis a transient, 41 s a run.
 
 ## Not yet covered
 
-- The deck holds the schematic of lo8, without layout capacitance.
 - The error of the linear interpolation on lo8's own edges at a 2 ps step is not measured. It should be checked once against a run with a much finer step.
 - The deck releases RSTB at five times a run. The 28-point sweep and the starts from every stored ring state are in lo8's own runs (`doc/lo8_sky130.md`), not in this bench.
 - skew_ps averages each phase over the window, so a difference from one period to the next is not in it.
