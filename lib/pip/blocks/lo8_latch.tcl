@@ -47,21 +47,6 @@ proc pip::lo8_via1 {x y} {
     paint m2 [expr {$x - $end}] [expr {$y - $half}] [expr {$x + $end}] [expr {$y + $half}]
 }
 
-# Spans of x on one band, packed onto as few tracks as fit. Returns the track of each net
-# and the number of tracks.
-proc pip::lo8_pack {spans} {
-    set ends {}
-    set result [dict create]
-    foreach {net span} [lsort -stride 2 -index {1 0} -real $spans] {
-        lassign $span x1 x2
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + [rule lo8_track_s] > $x1} {incr track}
-        if {$track == [llength $ends]} {lappend ends $x2} else {lset ends $track $x2}
-        dict set result $net $track
-    }
-    return [list $result [llength $ends]]
-}
-
 # One row of fets in its ring, as cell <name>. Strips drop on metal 1 to tracks under the
 # row and gates rise to tracks over it, each track reaching its net's column (x) if it has one.
 proc pip::lo8_row {name type row columns} {
@@ -114,7 +99,8 @@ proc pip::lo8_row {name type row columns} {
             lappend spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - $column_half}] \
                                     [expr {[tcl::mathfunc::max {*}$xs] + $column_half}]]
         }
-        lassign [lo8_pack $spans] index($band) count($band)
+        set index($band) [channel_tracks $spans [rule lo8_track_s]]
+        set count($band) [llength [lsort -unique [dict values $index($band)]]]
         set span($band) $spans
     }
     set strip_y0 [expr {-[rule lo8_track_gap]}]

@@ -188,7 +188,7 @@ Both cells passed drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.
 
 ## Layout of lo8
 
-`pip::lo8` places the cells of the schematic in one row and joins them by `pip::channel_row` (`lib/pip/channel.tcl`). Every port stub drops onto a metal 3 track in a channel under the row. Nets that do not overlap share a track (the left-edge rule, tests `track-1` to `track-6`), and VDD and VSS run the whole width on 3 um tracks at the channel's foot. The clock buffers and the synchroniser stand at the left. The ring follows in the folded order 0, 7, 1, 6, (NOR), 2, 5, 3, 4, each latch beside its phase gate, so that every stage is at most two stages from the next. The cell is 378.7 by 37.1 um and passes drc, lvs (216 devices, 13 ports), pex (1222 fF of wiring) and lef in `signoff run signoff/frontend_sky130.toml`, and the ring check.
+`pip::lo8` places the cells of the schematic in one row and joins them by `pip::channel_row` (`lib/pip/channel.tcl`). Every port stub drops onto a metal 3 track in a channel under the row. Nets that do not overlap share a track (the left-edge rule, tests `track-1` to `track-6`), and VDD and VSS run the whole width on 3 um tracks at the channel's foot. The clock buffers and the synchroniser stand at the left. The ring follows in the folded order 0, 7, 1, 6, (NOR), 2, 5, 3, 4, each latch beside its phase gate, so that every stage is at most two stages from the next. The cell is 378.7 by 37.1 um and passes drc, lvs (216 devices, 13 ports), pex (1275 fF of wiring) and lef in `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef`, and the ring check. The first row order, with the NOR at the start of the ring, had 1222 fF.
 
 The extracted cell fails the divider bench. `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` at tt and at ss_hot, both at 1.62 V and 1.76 GHz, found no LO1 crossing in the window at tt and no LO0 pulse after the settling time at ss_hot. A first row order, with the NOR at the start of the ring, failed the same way. We ran copies of the tt deck with parts of the extracted wiring capacitance removed:
 
