@@ -44,6 +44,8 @@ proc build_all {} {
 
     # LO GENERATOR LATCHES
     pip::lo8_latch_cell
+    pip::lo8_latch_cell -size 2
+    pip::lo8_latch_cell -size 3
     pip::lo8_latch_reset_cell
 
     # LO GENERATOR GATES
@@ -51,6 +53,8 @@ proc build_all {} {
         pip::lo8_inv_cell $name
     }
     pip::lo8_nor4_cell
+    pip::lo8_nor3_cell
+    pip::lo8_token_cell
     pip::lo8_phase_cell
 
     # LO GENERATOR

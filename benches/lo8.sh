@@ -1,7 +1,8 @@
 #!/bin/bash
 set -eo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
-cell=$(cd "$here/../cells" && pwd)/lo8.spice
+# cell= names another netlist of lo8, such as an extracted one (doc/lo8_sky130.md)
+cell=${cell:-$(cd "$here/../cells" && pwd)/lo8.spice}
 mode=${1:?usage: lo8.sh edges CORNER SUPPLY CLOCK [DUTY] | corners CLOCK | maximum | release|powerup|duty CORNER SUPPLY CLOCK}
 shift
 run=${run:-/tmp/wt-lo8-runs/$mode}
@@ -12,7 +13,7 @@ run=$(cd "$run" && pwd)
 # CORNERS
 declare -A celsius=([tt]=27 [ss_hot]=85 [ff_cold]=-40)
 declare -A own_supply=([tt]=1.8 [ss_hot]=1.62 [ff_cold]=1.98)
-conditions="tt:1.8 tt:1.62 ss_hot:1.62 ff_cold:1.98 ff_cold:1.62"
+conditions=${conditions:-"tt:1.8 tt:1.62 ss_hot:1.62 ff_cold:1.98 ff_cold:1.62"}
 
 # ONE RUN
 # simulate NAME CORNER SUPPLY reads the run settings on stdin and leaves the deck's
@@ -160,10 +161,12 @@ throttle () {
 }
 
 # STEADY RUN
-# Reset released after six clock periods and the LO period read after twenty.
+# Reset released after six clock periods and the LO period read after twenty. The run goes
+# on to 34 clock periods, so that every phase of the slower extracted cell rises again
+# before it ends (at 30 the extracted lo8 could end before LO7's second rise).
 steady () {
     local name=$1 corner=$2 supply=$3 clock=$4 duty=${5:-0.5}
-    settings "$clock" "$duty" 6.5 0 6.5 20 30 | simulate "$name" "$corner" "$supply"
+    settings "$clock" "$duty" 6.5 0 6.5 20 34 | simulate "$name" "$corner" "$supply"
     judge "$run/$name/figures.txt" "$supply" > "$run/$name/judged.txt"
 }
 

@@ -2,13 +2,16 @@
 .subckt lo8 CKP CKN RSTB LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VDD VSS
 
 * CLOCK BUFFERS
-* Three inversions, so ck follows CKP and is built from CKN, and ckb the other way round.
-XCN1 CKN cn1 VDD VSS lo8_inv wn=0.9 wp=1.8
-XCN2 cn1 cn2 VDD VSS lo8_inv wn=2.5 wp=5.5
-XCN3 cn2 ck VDD VSS lo8_inv wn=8 wp=18
+* Four inversions tapered by about three, so ck follows CKP and ckb follows CKN. The last
+* stage drives the clock wiring of the whole row (doc/lo8_sky130.md, Layout of lo8).
 XCP1 CKP cp1 VDD VSS lo8_inv wn=0.9 wp=1.8
-XCP2 cp1 cp2 VDD VSS lo8_inv wn=2.5 wp=5.5
-XCP3 cp2 ckb VDD VSS lo8_inv wn=8 wp=18
+XCP2 cp1 cp2 VDD VSS lo8_inv wn=3 wp=6.6
+XCP3 cp2 cp3 VDD VSS lo8_inv wn=10 wp=22
+XCP4 cp3 ck VDD VSS lo8_inv wn=39 wp=57
+XCN1 CKN cn1 VDD VSS lo8_inv wn=0.9 wp=1.8
+XCN2 cn1 cn2 VDD VSS lo8_inv wn=3 wp=6.6
+XCN3 cn2 cn3 VDD VSS lo8_inv wn=10 wp=22
+XCN4 cn3 ckb VDD VSS lo8_inv wn=39 wp=57
 
 * RESET SYNCHRONISER
 * Two flops that pass on the falling clock edge, so run settles while the first ring
@@ -23,15 +26,21 @@ XRN run runb VDD VSS lo8_inv wn=1.1 wp=2.5
 * RING
 * Stage 0 takes the NOR of the odd stages before it instead of stage 7, which removes
 * extra tokens and inserts a missing one. runb holds it empty while reset is asserted.
-XD0 q1 q3 q5 runb d0 VDD VSS lo8_nor4
-XL0 d0 q0 ck ckb VDD VSS lo8_latch
-XL1 q0 q1 ckb ck VDD VSS lo8_latch
-XL2 q1 q2 ck ckb VDD VSS lo8_latch
-XL3 q2 q3 ckb ck VDD VSS lo8_latch
-XL4 q3 q4 ck ckb VDD VSS lo8_latch
-XL5 q4 q5 ckb ck VDD VSS lo8_latch
-XL6 q5 q6 ck ckb VDD VSS lo8_latch
-XL7 q6 q7 ckb ck VDD VSS lo8_latch
+* q5 falls last before a token is inserted, and then two latch delays and the rise of d0
+* must fit in one clock period. The NOR is therefore split: te, the OR of q1, q3 and runb,
+* settles half a clock period or more before q5 falls, and d0 rises through two pfets,
+* on te and on q5. Stages 0, 1, 3 and 5 (the NOR's inputs and output) are the larger latch.
+XT1 q1 q3 runb tb VDD VSS lo8_nor3
+XT2 tb te VDD VSS lo8_inv wn=1.1 wp=2.5
+XT3 q5 q3 q1 runb te d0 VDD VSS lo8_token
+XL0 d0 q0 ck ckb VDD VSS lo8_latch_x3
+XL1 q0 q1 ckb ck VDD VSS lo8_latch_x3
+XL2 q1 q2 ck ckb VDD VSS lo8_latch_x2
+XL3 q2 q3 ckb ck VDD VSS lo8_latch_x3
+XL4 q3 q4 ck ckb VDD VSS lo8_latch_x2
+XL5 q4 q5 ckb ck VDD VSS lo8_latch_x3
+XL6 q5 q6 ck ckb VDD VSS lo8_latch_x2
+XL7 q6 q7 ckb ck VDD VSS lo8_latch_x2
 
 * PHASE GATES
 * Each stage is gated by the clock phase in which it is opaque, and waits until the
@@ -52,18 +61,18 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 .ends lo8_inv
 
-* Ring latch, transparent while CK is high
-.subckt lo8_latch D Q CK CKB VDD VSS
+* Ring latch, transparent while CK is high: input stage wn/wp, output inverter wno/wpo
+.subckt lo8_latch D Q CK CKB VDD VSS wn=2.5 wp=4 wno=2.5 wpo=5.5
 
 * INPUT CLOCKED INVERTER
-XMN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
-XMN2 X CK n1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
-XMP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMP2 X CKB p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMN2 X CK n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+XMP2 X CKB p1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 
 * OUTPUT
-XMN3 Q X VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
-XMP3 Q X VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15
+XMN3 Q X VSS VSS sky130_fd_pr__nfet_01v8 w={wno} l=0.15
+XMP3 Q X VDD VDD sky130_fd_pr__pfet_01v8 w={wpo} l=0.15
 
 * KEEPER
 XMN4 n4 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
@@ -71,6 +80,17 @@ XMN5 X CKB n4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
 XMP4 p4 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XMP5 X CK p4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 .ends lo8_latch
+
+* Ring latches of lo8 of two and three times the nfets and output pfet of lo8_latch, with
+* input pfets of 8 and 6 um a copy, keeper unchanged (the layout repeats the devices side by
+* side)
+.subckt lo8_latch_x2 D Q CK CKB VDD VSS
+X1 D Q CK CKB VDD VSS lo8_latch wn=5 wp=16 wno=5 wpo=11
+.ends lo8_latch_x2
+
+.subckt lo8_latch_x3 D Q CK CKB VDD VSS
+X1 D Q CK CKB VDD VSS lo8_latch wn=7.5 wp=18 wno=7.5 wpo=16.5
+.ends lo8_latch_x3
 
 * Synchroniser latch, transparent while CK is high, Q cleared while RST is high
 .subckt lo8_latch_reset D Q CK CKB RST VDD VSS
@@ -106,17 +126,38 @@ XMPB p1 B p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 .ends lo8_nor4
 
+* Three-input NOR
+.subckt lo8_nor3 A B C Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMPC p2 C VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMPB p1 B p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+.ends lo8_nor3
+
+* Token gate: Y is the NOR of A, B, C and D when E is the OR of B, C and D. Any input pulls
+* Y down; Y rises through E and A in series, so A, the last input to fall, sees two pfets.
+.subckt lo8_token A B C D E Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMPE p1 E VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
+XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
+.ends lo8_token
+
 * Phase gate: LO is Q and C once PREVOFF is high, OFF is its complement
 .subckt lo8_phase Q C PREVOFF OFF LO VDD VSS
 
 * NAND3
 * PREVOFF is the last input to rise in normal operation, so it sits next to the output.
-XMN1 n1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMN2 n2 C n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMN3 OFF PREVOFF n2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMP1 OFF Q VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
-XMP2 OFF C VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMP3 OFF PREVOFF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+XMN1 n1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMN2 n2 C n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMN3 OFF PREVOFF n2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+XMP1 OFF Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMP2 OFF C VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XMP3 OFF PREVOFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * DRIVER
 XMN4 LO OFF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
@@ -132,9 +173,21 @@ X1 A Y VDD VSS lo8_inv wn=0.9 wp=1.8
 X1 A Y VDD VSS lo8_inv wn=2.5 wp=5.5
 .ends lo8_inv_2p5
 
+.subckt lo8_inv_3 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=3 wp=6.6
+.ends lo8_inv_3
+
 .subckt lo8_inv_8 A Y VDD VSS
 X1 A Y VDD VSS lo8_inv wn=8 wp=18
 .ends lo8_inv_8
+
+.subckt lo8_inv_10 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=10 wp=22
+.ends lo8_inv_10
+
+.subckt lo8_inv_39 A Y VDD VSS
+X1 A Y VDD VSS lo8_inv wn=39 wp=57
+.ends lo8_inv_39
 
 .subckt lo8_inv_1p5 A Y VDD VSS
 X1 A Y VDD VSS lo8_inv wn=1.5 wp=3.3

@@ -72,4 +72,24 @@ test mixcore-1 {size must be a whole number} -body {
     regexp -inline {CAUGHT [^\n]*} $output
 } -result {{CAUGHT pip::mixcore: -size must be a whole number of at least 1, got '0'}}
 
+proc latch_row {size type} {
+    return [lmap d [dict get [pip::lo8_latch_rows 0 $size] $type] {list [lindex $d 0] [lindex $d end]}]
+}
+
+test latch-rows-1 {the ring latch of size 3 repeats its input pair (6 um pfets) and output fet three times and keeps one keeper} {
+    list [latch_row 3 n] [latch_row 3 p]
+} {{{XMN1 2.5} {XMN2 2.5} {XMN1_2 2.5} {XMN2_2 2.5} {XMN1_3 2.5} {XMN2_3 2.5} {XMN5 0.45} {XMN4 0.45} {XMN3 2.5} {XMN3_2 2.5} {XMN3_3 2.5}} {{XMP1 6} {XMP2 6} {XMP1_2 6} {XMP2_2 6} {XMP1_3 6} {XMP2_3 6} {XMP5 0.5} {XMP4 0.5} {XMP3 5.5} {XMP3_2 5.5} {XMP3_3 5.5}}}
+
+test latch-rows-2 {the ring latch of size 1 is the committed latch} {
+    list [latch_row 1 n] [latch_row 1 p]
+} {{{XMN1 2.5} {XMN2 2.5} {XMN5 0.45} {XMN4 0.45} {XMN3 2.5}} {{XMP1 4} {XMP2 4} {XMP5 0.5} {XMP4 0.5} {XMP3 5.5}}}
+
+test latch-rows-3 {a size the schematic does not have is an error} -body {
+    latch_row 4 n
+} -returnCodes error -result {pip::lo8_latch: size must be one of 1 2 3, got '4'}
+
+test latch-rows-4 {a garbled size is an error} -body {
+    latch_row 2x n
+} -returnCodes error -result {pip::lo8_latch: size must be one of 1 2 3, got '2x'}
+
 cleanupTests

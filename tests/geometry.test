@@ -79,12 +79,14 @@ test bias-1 {the bias cell's ports are 2 um metal 4 squares on its top edge, in 
     removeDirectory bias1_out
 } -result {IBIAS metal4 1 1 1 VBN metal4 1 1 1 VBP metal4 1 1 1 RO metal4 1 1 1 VDD metal4 1 1 1 VSS metal4 1 1 1}
 
-test ports-1 {every port of the lo8 latches and gates is a metal 4 label on the cell's bottom edge} -setup {
+test ports-1 {every port of the lo8 latches, the larger ring latch among them, and the gates is a metal 4 label on the cell's bottom edge} -setup {
     set out [makeDirectory ports1_out]
 } -body {
     lassign [run_magic "set pip::out [list $out]
-        foreach cell {lo8_latch lo8_latch_reset lo8_nor4 lo8_phase} {
-            pip::\${cell}_cell
+        foreach {cell call} {lo8_latch pip::lo8_latch_cell lo8_latch_x3 {pip::lo8_latch_cell -size 3}
+                             lo8_latch_reset pip::lo8_latch_reset_cell lo8_nor4 pip::lo8_nor4_cell
+                             lo8_phase pip::lo8_phase_cell} {
+            {*}\$call
             puts \"BOTTOM \$cell \[lindex \[pip::bbox \$cell\] 1\]\"
         }"] code output
     set result {}
@@ -103,6 +105,6 @@ test ports-1 {every port of the lo8 latches and gates is a metal 4 label on the 
     set result
 } -cleanup {
     removeDirectory ports1_out
-} -result {lo8_latch {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_reset {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} RST {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_nor4 {A {metal4 1} B {metal4 1} C {metal4 1} D {metal4 1} VDD {metal4 1} VSS {metal4 1} Y {metal4 1}} lo8_phase {C {metal4 1} LO {metal4 1} OFF {metal4 1} PREVOFF {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}}}
+} -result {lo8_latch {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_x3 {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_latch_reset {CK {metal4 1} CKB {metal4 1} D {metal4 1} Q {metal4 1} RST {metal4 1} VDD {metal4 1} VSS {metal4 1}} lo8_nor4 {A {metal4 1} B {metal4 1} C {metal4 1} D {metal4 1} VDD {metal4 1} VSS {metal4 1} Y {metal4 1}} lo8_phase {C {metal4 1} LO {metal4 1} OFF {metal4 1} PREVOFF {metal4 1} Q {metal4 1} VDD {metal4 1} VSS {metal4 1}}}
 
 cleanupTests

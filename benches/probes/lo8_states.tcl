@@ -40,8 +40,8 @@ foreach instance $instances {
     set pins {}
     foreach port $ports($type) net $nets { lappend pins $port $net }
     switch -- $type {
-        lo8_inv - lo8_nor4 - lo8_phase { lappend gates [list $name $type $pins] }
-        lo8_latch { lappend ring [list $name $type $pins] }
+        lo8_inv - lo8_nor3 - lo8_nor4 - lo8_token - lo8_phase { lappend gates [list $name $type $pins] }
+        lo8_latch - lo8_latch_x2 - lo8_latch_x3 { lappend ring [list $name $type $pins] }
         lo8_latch_reset { lappend synchroniser [list $name $type $pins] }
         default { error "$name: no logic for $type" }
     }
@@ -70,6 +70,21 @@ proc settle {valuesName} {
                 }
                 lo8_nor4 {
                     set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)) || $value($p(C)) || $value($p(D)))}]]
+                }
+                lo8_nor3 {
+                    set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)) || $value($p(C)))}]]
+                }
+                lo8_token {
+                    # Any input pulls Y down and E low with A low pulls it up; with neither, Y
+                    # floats and keeps its value, which a settled E (the OR of B, C and D) never
+                    # leaves at a fixed point.
+                    if {$value($p(A)) || $value($p(B)) || $value($p(C)) || $value($p(D))} {
+                        set out [list $p(Y) 0]
+                    } elseif {!$value($p(E))} {
+                        set out [list $p(Y) 1]
+                    } else {
+                        set out [list $p(Y) [expr {[info exists value($p(Y))] ? $value($p(Y)) : 0}]]
+                    }
                 }
                 lo8_phase {
                     set off [expr {!($value($p(Q)) && $value($p(C)) && $value($p(PREVOFF)))}]

@@ -34,11 +34,40 @@ proc pip::channel_tracks {spans space} {
     return $result
 }
 
+# Tracks of a channel: edges names up to two nets that switch against each other, the first
+# on the top track and the second on the lowest signal track, next to the supplies, so that
+# the other nets lie between them. Every other net takes its track by the left-edge rule.
+proc pip::channel_plan {spans space edges} {
+    if {[llength $edges] > 2} {
+        error "pip::channel_plan: at most two edge nets, got '$edges'"
+    }
+    foreach net $edges {
+        if {![dict exists $spans $net]} {
+            error "pip::channel_plan: edge net $net has no span"
+        }
+    }
+    set others [dict remove $spans {*}$edges]
+    set tracks {}
+    set offset [expr {[llength $edges] > 0 ? 1 : 0}]
+    dict for {net track} [channel_tracks $others $space] {
+        dict set tracks $net [expr {$track + $offset}]
+    }
+    set count [expr {[llength [lsort -unique [dict values $tracks]]] + $offset}]
+    if {[llength $edges] > 0} {
+        dict set tracks [lindex $edges 0] 0
+    }
+    if {[llength $edges] == 2} {
+        dict set tracks [lindex $edges 1] $count
+    }
+    return $tracks
+}
+
 # Draws the row in the edit cell. items is a list of {cell instance info nets}: info is what
 # the cell's drawing proc returned (ports, bottom), nets maps each port to a net of the row.
 # Supplies run the whole width on wide tracks at the channel's foot; every other net takes a
-# track of its own span. Nets in pins are labelled on their tracks as ports, in that order.
-proc pip::channel_row {items supplies pins} {
+# track of its own span, the edge nets as pip::channel_plan places them. Nets in pins are
+# labelled on their tracks as ports, in that order.
+proc pip::channel_row {items supplies pins {edges {}}} {
     set gap [rule row_gap]
     set width [rule track_w]
     set space [rule track_s]
@@ -76,7 +105,7 @@ proc pip::channel_row {items supplies pins} {
             dict set spans $net [list $dx $dx]
         }
     }
-    set tracks [channel_tracks $spans [expr {$space + $width + 1.0}]]
+    set tracks [channel_plan $spans [expr {$space + $width + 1.0}] $edges]
     set count [expr {[llength [lsort -unique [dict values $tracks]]]}]
     set pitch [expr {$width + $space}]
     set top [expr {-[rule track_margin]}]

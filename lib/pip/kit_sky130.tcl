@@ -72,7 +72,7 @@ namespace eval ::pip::k {
 
     # Rows of logic cells over a channel: space between cells, metal 3 tracks and supply tracks
     array set rule {
-        row_gap         3.0
+        row_gap         1.3
         track_w         0.6
         track_s         0.4
         track_margin    1.0

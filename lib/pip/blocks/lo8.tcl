@@ -5,25 +5,32 @@ proc pip::lo8_ports {} {
 }
 
 # Instances of the row, left to right: instance, cell, nets in the cell's port order. The
-# ring is folded (stages 0, 7, 1, 6, 2, 5, 3, 4), so that every stage sits at most two stages
-# from the next, and the NOR that feeds stage 0 sits among the stages it reads.
+# ring is folded about stage 2 (stages 2, 1, 3, 0, 4, 7, 5, 6), so that every stage sits at
+# most two stages from the next and stages 0, 1, 3 and 5 lie around the token gate that
+# reads them: lo8_token (TOK) beside stage 0, which it drives, then its NOR3 and inverter
+# (PRE). Stages 0, 1, 3 and 5 are the larger latch, as in cells/lo8.spice.
 proc pip::lo8_instances {} {
     set rows {
-        XCN1 inv_0p9 {CKN cn1}        XCN2 inv_2p5 {cn1 cn2}        XCN3 inv_8 {cn2 ck}
-        XCP1 inv_0p9 {CKP cp1}        XCP2 inv_2p5 {cp1 cp2}        XCP3 inv_8 {cp2 ckb}
+        XCP1 inv_0p9 {CKP cp1}  XCP2 inv_3 {cp1 cp2}  XCP3 inv_10 {cp2 cp3}  XCP4 inv_39 {cp3 ck}
+        XCN1 inv_0p9 {CKN cn1}  XCN2 inv_3 {cn1 cn2}  XCN3 inv_10 {cn2 cn3}  XCN4 inv_39 {cn3 ckb}
         XRI inv_1p5 {RSTB rst}
         XS1 latch_reset {VDD s1 ck ckb rst}   XS2 latch_reset {s1 s2 ckb ck rst}
         XS3 latch_reset {s2 s3 ck ckb rst}    XS4 latch_reset {s3 run ckb ck rst}
         XRN inv_1p1 {run runb}
     }
-    foreach k {0 7 1 6 NOR 2 5 3 4} {
-        if {$k eq "NOR"} {
-            lappend rows XD0 nor4 {q1 q3 q5 runb d0}
+    foreach k {2 1 3 0 TOK PRE 4 7 5 6} {
+        if {$k eq "PRE"} {
+            lappend rows XT1 nor3 {q1 q3 runb tb} XT2 inv_1p1 {tb te}
+            continue
+        }
+        if {$k eq "TOK"} {
+            lappend rows XT3 token {q5 q3 q1 runb te d0}
             continue
         }
         set clocks [expr {$k % 2 ? {ckb ck} : {ck ckb}}]
         set input [expr {$k == 0 ? "d0" : "q[expr {$k - 1}]"}]
-        lappend rows XL$k latch [list $input q$k {*}$clocks]
+        set latch [expr {$k in {0 1 3 5} ? "latch_x3" : "latch_x2"}]
+        lappend rows XL$k $latch [list $input q$k {*}$clocks]
         lappend rows XP$k phase [list q$k [lindex $clocks 1] off[expr {($k + 7) % 8}] off$k LO$k]
     }
     return $rows
@@ -35,15 +42,18 @@ proc pip::lo8 {args} {
     kit
 
     # CELLS
-    set info(latch) [lo8_latch -name lo8_latch]
+    set info(latch_x2) [lo8_latch -size 2]
+    set info(latch_x3) [lo8_latch -size 3]
     set info(latch_reset) [lo8_latch -reset 1 -name lo8_latch_reset]
-    set info(nor4) [lo8_nor4 -name lo8_nor4]
+    set info(nor3) [lo8_nor3]
+    set info(token) [lo8_token]
     set info(phase) [lo8_phase -name lo8_phase]
     dict for {cell size} [lo8_inv_sizes] {
         lassign $size wn wp fingers
         set info([string range $cell 4 end]) [lo8_inv -wn $wn -wp $wp -fingers $fingers -name $cell]
     }
-    set order [dict create latch {D Q CK CKB} latch_reset {D Q CK CKB RST} nor4 {A B C D Y} \
+    set order [dict create latch_x2 {D Q CK CKB} latch_x3 {D Q CK CKB} \
+                   latch_reset {D Q CK CKB RST} nor3 {A B C Y} token {A B C D E Y} \
                    phase {Q C PREVOFF OFF LO}]
 
     # ROW
@@ -55,7 +65,7 @@ proc pip::lo8 {args} {
         foreach port $ports net $nets {dict set map $port $net}
         lappend items [list lo8_$kind $instance $info($kind) $map]
     }
-    channel_row $items {VSS VDD} [lo8_ports]
+    channel_row $items {VSS VDD} [lo8_ports] {ck ckb}
     return $opts
 }
 

@@ -5,7 +5,10 @@ proc pip::lo8_inv_sizes {} {
     return {
         lo8_inv_0p9 {0.9 1.8 1}
         lo8_inv_2p5 {2.5 5.5 2}
+        lo8_inv_3   {3 6.6 2}
         lo8_inv_8   {8 18 4}
+        lo8_inv_10  {10 22 4}
+        lo8_inv_39  {39 57 6}
         lo8_inv_1p5 {1.5 3.3 1}
         lo8_inv_1p1 {1.1 2.5 1}
     }
@@ -17,6 +20,14 @@ proc pip::lo8_inv_ports {} {
 
 proc pip::lo8_nor4_ports {} {
     return {A B C D Y VDD VSS}
+}
+
+proc pip::lo8_nor3_ports {} {
+    return {A B C Y VDD VSS}
+}
+
+proc pip::lo8_token_ports {} {
+    return {A B C D E Y VDD VSS}
 }
 
 proc pip::lo8_phase_ports {} {
@@ -173,14 +184,13 @@ proc pip::lo8_inv_cell {name} {
     return [write_cell [lo8_inv -wn $wn -wp $wp -fingers $fingers -name $name] [lo8_inv_ports]]
 }
 
-# NOR4: four nfets side by side for A to D, and the pfet stack from VDD through D, C, B
-# and A to Y, each pfet's drain carried over to the next one's source. The inputs leave
-# from the nfet gates and cross to their pfets on metal 3 above the rings.
-proc pip::lo8_nor4 {args} {
-    set opts [getargs pip::lo8_nor4 {name lo8_nor4} $args]
-    dict with opts {}
-    kit
-    set rows [lo8_rows $name [lrepeat 4 {1.1 1}] [lrepeat 4 {4 1}]]
+# NOR of the inputs (A, B, ... in that order): their nfets side by side, and the pfet stack
+# from VDD through the last input to A at Y, each pfet's drain carried over to the next one's
+# source. The inputs leave from the nfet gates and cross to their pfets on metal 3 above the
+# rings. Returns the cell's ports and devices.
+proc pip::lo8_nor_gate {name inputs wn wp} {
+    set count [llength $inputs]
+    set rows [lo8_rows $name [lrepeat $count [list $wn 1]] [lrepeat $count [list $wp 1]]]
     set nfets [dict get $rows nfets]
     set pfets [dict get $rows pfets]
     set middle [dict get $rows middle]
@@ -188,39 +198,111 @@ proc pip::lo8_nor4 {args} {
     # supplies and the stack
     lo8_rail [lmap fet $nfets {dict get $fet A}] [lindex [dict get $rows nring] 0]
     lo8_rail [list [dict get [lindex $pfets 0] A]] [lindex [dict get $rows pring] 0]
-    foreach left [lrange $pfets 0 2] right [lrange $pfets 1 3] {
+    foreach left [lrange $pfets 0 end-1] right [lrange $pfets 1 end] {
         lo8_series [dict get $left B] [dict get $right A]
     }
     set points [lo8_supplies $rows]
 
     # Y
     set y [lo8_under $rows]
-    lo8_drains [concat [lmap fet $nfets {dict get $fet B}] [list [dict get [lindex $pfets 3] B]]] $y $middle
+    lo8_drains [concat [lmap fet $nfets {dict get $fet B}] [list [dict get [lindex $pfets end] B]]] $y $middle
     dict set points Y [list $middle $y]
     via_stack m2 m4 $middle $y
 
-    # inputs: the pfets stand in the order D C B A
+    # inputs: the pfets stand in the reverse order of the inputs
     set level [lo8_highest [concat $nfets $pfets]]
-    foreach net {A B C D} nfet $nfets pfet [lreverse $pfets] {
+    foreach net $inputs nfet $nfets pfet [lreverse $pfets] {
         set level [expr {$level + 0.9}]
         lo8_link [list [dict get $nfet gate] [dict get $pfet gate]] $level
         via_stack m1 m4 {*}[dict get $nfet gate]
         dict set points $net [dict get $nfet gate]
     }
 
-    set stubs [gm_stubs $points [lo8_nor4_ports] [grid [expr {$y - 0.8}]]]
+    set stubs [gm_stubs $points [concat $inputs Y VDD VSS] [grid [expr {$y - 0.8}]]]
     set devices {}
-    foreach net {A B C D} {
-        lappend devices [lo8_device XMN$net [list Y $net VSS VSS] nfet 1.1 1]
+    foreach net $inputs {
+        lappend devices [lo8_device XMN$net [list Y $net VSS VSS] nfet $wn 1]
     }
-    foreach net {D C B A} drain {p3 p2 p1 Y} source {VDD p3 p2 p1} {
-        lappend devices [lo8_device XMP$net [list $drain $net $source VDD] pfet 4 1]
+    set last [expr {$count - 1}]
+    for {set i $last} {$i >= 0} {incr i -1} {
+        set net [lindex $inputs $i]
+        set drain [expr {$i == 0 ? "Y" : "p$i"}]
+        set source [expr {$i == $last ? "VDD" : "p[expr {$i + 1}]"}]
+        lappend devices [lo8_device XMP$net [list $drain $net $source VDD] pfet $wp 1]
     }
-    return [dict merge $opts $stubs [dict create devices $devices]]
+    return [dict merge $stubs [dict create devices $devices]]
+}
+
+proc pip::lo8_nor4 {args} {
+    set opts [getargs pip::lo8_nor4 {name lo8_nor4} $args]
+    dict with opts {}
+    kit
+    return [dict merge $opts [lo8_nor_gate $name {A B C D} 1.1 4]]
+}
+
+proc pip::lo8_nor3 {args} {
+    set opts [getargs pip::lo8_nor3 {name lo8_nor3} $args]
+    dict with opts {}
+    kit
+    return [dict merge $opts [lo8_nor_gate $name {A B C} 1 4]]
 }
 
 proc pip::lo8_nor4_cell {args} {
     return [write_cell [lo8_nor4 {*}$args] [lo8_nor4_ports]]
+}
+
+proc pip::lo8_nor3_cell {args} {
+    return [write_cell [lo8_nor3 {*}$args] [lo8_nor3_ports]]
+}
+
+# Token gate after lo8_token in cells/lo8.spice: four nfets side by side for A to D, and
+# the pfets on E (from VDD) and A (to Y) in series. A crosses to its pfet on metal 3 above
+# the rings; B, C and D leave from their nfet gates and E from its pfet gate.
+proc pip::lo8_token {args} {
+    set opts [getargs pip::lo8_token {name lo8_token} $args]
+    dict with opts {}
+    kit
+    set wn 8
+    set wp 20
+    set rows [lo8_rows $name [lrepeat 4 [list $wn 1]] [lrepeat 2 [list $wp 1]]]
+    set nfets [dict get $rows nfets]
+    lassign [dict get $rows pfets] pe pa
+    set middle [dict get $rows middle]
+
+    # supplies and the stack
+    lo8_rail [lmap fet $nfets {dict get $fet A}] [lindex [dict get $rows nring] 0]
+    lo8_rail [list [dict get $pe A]] [lindex [dict get $rows pring] 0]
+    lo8_series [dict get $pe B] [dict get $pa A]
+    set points [lo8_supplies $rows]
+
+    # Y
+    set y [lo8_under $rows]
+    lo8_drains [concat [lmap fet $nfets {dict get $fet B}] [list [dict get $pa B]]] $y $middle
+    dict set points Y [list $middle $y]
+    via_stack m2 m4 $middle $y
+
+    # inputs
+    set level [expr {[lo8_highest [concat $nfets [list $pe $pa]]] + 0.9}]
+    lo8_link [list [dict get [lindex $nfets 0] gate] [dict get $pa gate]] $level
+    foreach net {A B C D} nfet $nfets {
+        via_stack m1 m4 {*}[dict get $nfet gate]
+        dict set points $net [dict get $nfet gate]
+    }
+    via_stack m1 m4 {*}[dict get $pe gate]
+    dict set points E [dict get $pe gate]
+
+    set stubs [gm_stubs $points [lo8_token_ports] [grid [expr {$y - 0.8}]]]
+    set devices {}
+    foreach net {A B C D} {
+        lappend devices [lo8_device XMN$net [list Y $net VSS VSS] nfet $wn 1]
+    }
+    lappend devices [lo8_device XMPE {p1 E VDD VDD} pfet $wp 1] \
+        [lo8_device XMPA {Y A p1 VDD} pfet $wp 1]
+    return [dict merge $opts $stubs [dict create devices $devices]]
+}
+
+proc pip::lo8_token_cell {args} {
+    return [write_cell [lo8_token {*}$args] [lo8_token_ports]]
 }
 
 # Phase gate: the NAND3 stack for Q, C and PREVOFF with the driver nfet at its right, and
@@ -230,7 +312,7 @@ proc pip::lo8_phase {args} {
     set opts [getargs pip::lo8_phase {name lo8_phase} $args]
     dict with opts {}
     kit
-    set rows [lo8_rows $name {{4 1} {4 1} {4 1} {3.5 1}} {{3.75 2} {2.5 1} {4 1} {2.5 1}}]
+    set rows [lo8_rows $name {{8 1} {8 1} {8 1} {3.5 1}} {{3.75 2} {1 1} {8 1} {1 1}}]
     lassign [dict get $rows nfets] mn1 mn2 mn3 mn4
     lassign [dict get $rows pfets] mp4 mp1 mp2 mp3
     set middle [dict get $rows middle]
@@ -270,12 +352,12 @@ proc pip::lo8_phase {args} {
 
     set stubs [gm_stubs $points [lo8_phase_ports] [grid [expr {$off_y - 0.8}]]]
     set devices [list \
-        [lo8_device XMN1 {n1 Q VSS VSS} nfet 4 1] \
-        [lo8_device XMN2 {n2 C n1 VSS} nfet 4 1] \
-        [lo8_device XMN3 {OFF PREVOFF n2 VSS} nfet 4 1] \
-        [lo8_device XMP1 {OFF Q VDD VDD} pfet 2.5 1] \
-        [lo8_device XMP2 {OFF C VDD VDD} pfet 4 1] \
-        [lo8_device XMP3 {OFF PREVOFF VDD VDD} pfet 2.5 1] \
+        [lo8_device XMN1 {n1 Q VSS VSS} nfet 8 1] \
+        [lo8_device XMN2 {n2 C n1 VSS} nfet 8 1] \
+        [lo8_device XMN3 {OFF PREVOFF n2 VSS} nfet 8 1] \
+        [lo8_device XMP1 {OFF Q VDD VDD} pfet 1 1] \
+        [lo8_device XMP2 {OFF C VDD VDD} pfet 8 1] \
+        [lo8_device XMP3 {OFF PREVOFF VDD VDD} pfet 1 1] \
         [lo8_device XMN4 {LO OFF VSS VSS} nfet 3.5 1] \
         [lo8_device XMP4 {LO OFF VDD VDD} pfet 3.75 2]]
     return [dict merge $opts $stubs [dict create devices $devices]]

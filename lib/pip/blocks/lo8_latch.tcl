@@ -7,8 +7,13 @@ proc pip::lo8_latch_reset_ports {} {
 }
 
 # Devices of each row from left to right: instance, gate, left strip, right strip, width.
-# Series fets sit side by side, so that their middle node is a short metal 2 track.
-proc pip::lo8_latch_rows {reset} {
+# Series fets sit side by side, so that their middle node is a short metal 2 track. The ring
+# latch of size 2 or 3 repeats its input pair and its output fet twice or three times side
+# by side (cells/lo8.spice, lo8_latch_x2 and lo8_latch_x3), so that it grows in width and
+# not in height. Their input pfets are 8 um (size 2) and 6 um (size 3) a copy against 4 um in
+# size 1, because the falling output waits for the pfet stack. The keeper is the same in
+# every size.
+proc pip::lo8_latch_rows {reset {size 1}} {
     if {$reset} {
         return {
             n {{XMN1 D VSS n1 0.9} {XMN2 CK n1 X 0.9} {XMN5 CKB X n4 0.45} {XMN4 Q n4 VSS 0.45}
@@ -17,12 +22,25 @@ proc pip::lo8_latch_rows {reset} {
                {XMP3 RST VDD p3 2.5} {XMP6 X p3 Q 2.5}}
         }
     }
-    return {
-        n {{XMN1 D VSS n1 2.5} {XMN2 CK n1 X 2.5} {XMN5 CKB X n4 0.45} {XMN4 Q n4 VSS 0.45}
-           {XMN3 X VSS Q 2.5}}
-        p {{XMP1 D VDD p1 4} {XMP2 CKB p1 X 4} {XMP5 CK X p4 0.5} {XMP4 Q p4 VDD 0.5}
-           {XMP3 X VDD Q 5.5}}
+    if {$size ni {1 2 3}} {
+        error "pip::lo8_latch: size must be one of 1 2 3, got '$size'"
     }
+    set n {}
+    set p {}
+    set wp [dict get {1 4 2 8 3 6} $size]
+    for {set i 1} {$i <= $size} {incr i} {
+        set tag [expr {$i == 1 ? "" : "_$i"}]
+        lappend n [list XMN1$tag D VSS n1 2.5] [list XMN2$tag CK n1 X 2.5]
+        lappend p [list XMP1$tag D VDD p1 $wp] [list XMP2$tag CKB p1 X $wp]
+    }
+    lappend n {XMN5 CKB X n4 0.45} {XMN4 Q n4 VSS 0.45}
+    lappend p {XMP5 CK X p4 0.5} {XMP4 Q p4 VDD 0.5}
+    for {set i 1} {$i <= $size} {incr i} {
+        set tag [expr {$i == 1 ? "" : "_$i"}]
+        lappend n [list XMN3$tag X VSS Q 2.5]
+        lappend p [list XMP3$tag X VDD Q 5.5]
+    }
+    return [list n $n p $p]
 }
 
 proc pip::lo8_latch_devices {rows} {
@@ -202,13 +220,16 @@ proc pip::lo8_row {name type row columns} {
 # at the bottom, the pfet row in its n ring over it, and a metal 3 column for every net that
 # leaves a row.
 proc pip::lo8_latch {args} {
-    set opts [getargs pip::lo8_latch {reset 0 name ""} $args]
+    set opts [getargs pip::lo8_latch {reset 0 size 1 name ""} $args]
     dict with opts {}
     kit
-    if {$name eq ""} {set name [expr {$reset ? "lo8_latch_reset" : "lo8_latch"}]}
+    if {$reset && $size != 1} {error "pip::lo8_latch: the synchroniser latch has one size"}
+    if {$name eq ""} {
+        set name [expr {$reset ? "lo8_latch_reset" : ($size == 1 ? "lo8_latch" : "lo8_latch_x$size")}]
+    }
     dict set opts name $name
     set ports [expr {$reset ? [lo8_latch_reset_ports] : [lo8_latch_ports]}]
-    set rows [lo8_latch_rows $reset]
+    set rows [lo8_latch_rows $reset $size]
     set pitch [rule lo8_pitch]
 
     # COLUMNS: over the fet that the net gates in the nfet row
