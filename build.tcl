@@ -53,7 +53,7 @@ proc build_all {} {
         pip::lo8_inv_cell $name
     }
     pip::lo8_nor4_cell
-    pip::lo8_nor3_cell
+    pip::lo8_nor2_cell
     pip::lo8_token_cell
     pip::lo8_phase_cell
 

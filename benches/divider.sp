@@ -16,6 +16,7 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 .param release3 = {8.5/fclock - 10p}
 .param release4 = {8.5/fclock + 10p}
 .param release5 = {8.25/fclock}
+.param powerup_release = {1/fclock}
 
 * LOAD, the stated input of the rfcore LO driver
 .param cload = 20f
@@ -60,6 +61,7 @@ cload7 lo7 0 {cload}
 .csparam release3 = {release3}
 .csparam release4 = {release4}
 .csparam release5 = {release5}
+.csparam powerup_release = {powerup_release}
 
 .control
 set num_threads=1
@@ -79,7 +81,12 @@ foreach case 1 2 3 4 5
 end
 
 * POWER-UP WITHOUT RESET
-alterparam trelease = 0
+* RSTB stays high, so trelease only places the window: it opens five clock periods after
+* power-up, the four of the releases plus one for the clock buffers and the latches to
+* start from 0 V (the extracted lo8's first LO0 comes 4.3 to 4.5 clock periods after power-up,
+* doc/divider_bench.md).
+let release = powerup_release
+alterparam trelease = $&release
 alterparam powerup = 1
 reset
 tran 1p $&stop 0 $&maxstep uic

@@ -21,17 +21,19 @@ XS1 VDD s1 ck ckb rst VDD VSS lo8_latch_reset
 XS2 s1 s2 ckb ck rst VDD VSS lo8_latch_reset
 XS3 s2 s3 ck ckb rst VDD VSS lo8_latch_reset
 XS4 s3 run ckb ck rst VDD VSS lo8_latch_reset
-XRN run runb VDD VSS lo8_inv wn=1.1 wp=2.5
+XRN run runb VDD VSS lo8_inv wn=3 wp=6.6
 
 * RING
 * Stage 0 takes the NOR of the odd stages before it instead of stage 7, which removes
 * extra tokens and inserts a missing one. runb holds it empty while reset is asserted.
 * q5 falls last before a token is inserted, and then two latch delays and the rise of d0
-* must fit in one clock period. The NOR is therefore split: te, the OR of q1, q3 and runb,
-* settles half a clock period or more before q5 falls, and d0 rises through two pfets,
-* on te and on q5. Stages 0, 1, 3 and 5 (the NOR's inputs and output) are the larger latch.
-XT1 q1 q3 runb tb VDD VSS lo8_nor3
-XT2 tb te VDD VSS lo8_inv wn=1.1 wp=2.5
+* must fit in one clock period. The NOR is therefore split: te, the OR of q1 and q3, settles
+* half a clock period or more before q5 falls, and d0 rises through three pfets in series,
+* on te, runb and q5, with te's and runb's already on in steady running. After reset, run
+* rises at the latest as stage 0 opens, and d0 follows runb through one gate. Stages 0, 1,
+* 3 and 5 (the NOR's inputs and output) are the larger latch.
+XT1 q3 q1 tb VDD VSS lo8_nor2
+XT2 tb te VDD VSS lo8_inv wn=3 wp=6.6
 XT3 q5 q3 q1 runb te d0 VDD VSS lo8_token
 XL0 d0 q0 ck ckb VDD VSS lo8_latch_x3
 XL1 q0 q1 ckb ck VDD VSS lo8_latch_x3
@@ -126,25 +128,25 @@ XMPB p1 B p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 .ends lo8_nor4
 
-* Three-input NOR
-.subckt lo8_nor3 A B C Y VDD VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMPC p2 C VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XMPB p1 B p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* Two-input NOR
+.subckt lo8_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+XMPB p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-.ends lo8_nor3
+.ends lo8_nor2
 
-* Token gate: Y is the NOR of A, B, C and D when E is the OR of B, C and D. Any input pulls
-* Y down; Y rises through E and A in series, so A, the last input to fall, sees two pfets.
+* Token gate: Y is the NOR of A, B, C and D when E is the OR of B and C. Any input pulls
+* Y down; Y rises through E, D and A in series, so A, the last input to fall in steady
+* running, and D, the last after reset, find the pfets above them already on.
 .subckt lo8_token A B C D E Y VDD VSS
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
 XMND Y D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMPE p1 E VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
-XMPA Y A p1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
+XMPE p1 E VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15
+XMPD p2 D p1 VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15
+XMPA Y A p2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
 .ends lo8_token
 
 * Phase gate: LO is Q and C once PREVOFF is high, OFF is its complement

@@ -16,7 +16,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Two one-hot rings on opposite clock edges fire out of order when RSTB is released in the wrong half period, and adjacent phases overlap by about 19 ps.
      - critical
      - One ring whose stages alternate clock edges, RSTB synchronised to the clock, recovery from illegal states, a designed dead time at the switch threshold.
-     - The schematic ``cells/lo8.spice`` has one ring of eight latches on alternating clock phases, RSTB synchronised by two flops, stage 0 fed by NOR(q1, q3, q5) and phase gates that wait for the previous phase. The ``divider`` bench releases RSTB 10 ps either side of a CKP rise and fall and a quarter period after a rise, and runs a power-up without reset. ``signoff run`` reads phases_ok 1 in every run on the schematic at 1.76 GHz and 1.62 V, over 40 mismatch samples at tt and at the three corners (rows divider_yield and divider_corners, item /schematic). The least gap at 0.6 V is 45.8 ps at tt. The drawn lo8 is clean in drc, lvs, pex and lef but fails both rows after extraction, so they are pending (``doc/lo8_sky130.md``, Layout of lo8). The release sweep of 28 points a corner and the dead time at 0.4 V and VDD/2 are in ``doc/lo8_sky130.md``.
+     - The schematic ``cells/lo8.spice`` has one ring of eight latches on alternating clock phases, RSTB synchronised by two flops, stage 0 fed by the NOR of q1, q3, q5 and runb (a NOR2 with an inverter and the token gate, whose pfets on the earlier inputs are already on when q5 or, after reset, runb falls) and phase gates that wait for the previous phase. The ``divider`` bench releases RSTB 10 ps either side of a CKP rise and fall and a quarter period after a rise, and runs a power-up without reset. On the extracted lo8 at 1.76 GHz and 1.62 V, ``signoff sim ... divider --corner C --samples 0`` read phases_ok 1 in all six transients at tt, ss_hot and ff_cold, with least gaps at 0.6 V of 54.9, 64.4 and 36.4 ps; ``signoff run`` holds the rows divider_yield (40 mismatch samples at tt) and divider_corners on it. The release sweep of 28 points (earlier schematic at three corners, present schematic at tt) and the dead time at 0.4 V and VDD/2 are in ``doc/lo8_sky130.md``.
    * - R2
      - Rsw rises from tt to ss_hot, so NF at ss_hot and power at ff_cold cannot both be met as first sized.
      - critical
@@ -46,12 +46,12 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - A 2 % clock duty error alone takes HRR5 to the limit.
      - major
      - A datasheet duty-cycle tolerance backed by runs at 48 % and 52 %.
-     - ``doc/lo8_sky130.md`` gives the eight phase widths at 48 % and 52 % duty at each corner (227.5 and 201.9 ps for even and odd phases at 48 %, ss_hot, 1.76 GHz). lo8 works there but passes the duty error on to the widths, so the tolerance needs rf runs on mixer8 (``todo:case:r7_duty_tolerance``).
+     - ``doc/lo8_sky130.md`` gives the eight phase widths at 48 % and 52 % duty at each corner (254.0 and 229.5 ps for even and odd phases of the schematic at 48 %, ss_hot, 1.76 GHz). lo8 works there but passes the duty error on to the widths, so the tolerance needs rf runs on mixer8 (``todo:case:r7_duty_tolerance``).
    * - R8
      - A transmission-gate divider stage had 3.5 ps of slack at ss_hot.
      - major
      - Faster stages and a stated maximum clock 10 % above 1.6 GHz at ss_hot and VDD minus 10 %.
-     - The stated maximum clock is 1.76 GHz. The lo8 schematic works up to 2.17 GHz at ss_hot and 1.62 V, and its slowest stage (stage 0, behind the NOR) settles 128.5 ps before the opposite phase opens at 1.76 GHz (``doc/lo8_sky130.md``). Layout capacitance is not in these figures, and the extracted cell does not work at 1.76 GHz (``doc/lo8_sky130.md``, Layout of lo8). S2 notes that a larger switch also loads the divider's gates.
+     - The stated maximum clock is 1.76 GHz. The first layout of lo8 failed it after extraction: its wiring doubled the stage delays (``doc/lo8_sky130.md``, Timing of the extracted lo8, with three recorded attempts). The present layout was sized for its wiring: four-stage clock chains, larger latches at stages 0, 1, 3 and 5, a token gate whose pfets on the earlier inputs are already on, 8 um phase-gate stacks. Extracted, its slowest stages (0 and 5) settle 5.2 ps before the opposite phase opens at ss_hot and 1.62 V, 46.6 ps at tt (``cell=... bash benches/lo8.sh corners 1.76e9``). The schematic alone works up to 3.31 GHz at ss_hot. The margin at ss_hot is thin, and the LO power is the price (12.9 mW at ff_cold, 1.98 V and 1.6 GHz). S2 notes that a larger switch also loads the divider's gates.
    * - R9
      - HRR read on I only, and separate yield rows for HRR3 and HRR5.
      - major
@@ -111,4 +111,4 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - Latches clocked straight from CKP and CKN draw their charge from the bench's clock sources, not from VDD: 1.1 to 1.6 mW for the pair at 90 to 130 fF a phase (an estimate), 1.98 V and 1.6 GHz, so power_mw could print 10.8 mW for a block that draws 12.4 mW.
      - major
      - lo8 buffers the clock from VDD at its input, and power_mw adds the mean power delivered by the CKP and CKN sources.
-     - lo8 buffers CKP and CKN with three inverters from VDD, so each pin takes 3.3 to 3.5 fF (``doc/lo8_sky130.md``). power_mw of the rf benches on mixer8 is not built (``todo:bench:rf_max``); rule carried by ``todo:case:t5_clock_power``.
+     - lo8 buffers CKP and CKN with four inverters from VDD, so each pin takes 3.3 to 3.5 fF of gate and 6.7 to 7.0 fF with its wiring, extracted (``doc/lo8_sky130.md``). power_mw of the rf benches on mixer8 is not built (``todo:bench:rf_max``); rule carried by ``todo:case:t5_clock_power``.

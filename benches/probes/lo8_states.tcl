@@ -40,7 +40,7 @@ foreach instance $instances {
     set pins {}
     foreach port $ports($type) net $nets { lappend pins $port $net }
     switch -- $type {
-        lo8_inv - lo8_nor3 - lo8_nor4 - lo8_token - lo8_phase { lappend gates [list $name $type $pins] }
+        lo8_inv - lo8_nor2 - lo8_nor4 - lo8_token - lo8_phase { lappend gates [list $name $type $pins] }
         lo8_latch - lo8_latch_x2 - lo8_latch_x3 { lappend ring [list $name $type $pins] }
         lo8_latch_reset { lappend synchroniser [list $name $type $pins] }
         default { error "$name: no logic for $type" }
@@ -71,12 +71,12 @@ proc settle {valuesName} {
                 lo8_nor4 {
                     set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)) || $value($p(C)) || $value($p(D)))}]]
                 }
-                lo8_nor3 {
-                    set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)) || $value($p(C)))}]]
+                lo8_nor2 {
+                    set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)))}]]
                 }
                 lo8_token {
-                    # Any input pulls Y down and E low with A low pulls it up; with neither, Y
-                    # floats and keeps its value, which a settled E (the OR of B, C and D) never
+                    # Any input pulls Y down and E, D and A low pull it up; with neither, Y
+                    # floats and keeps its value, which a settled E (the OR of B and C) never
                     # leaves at a fixed point.
                     if {$value($p(A)) || $value($p(B)) || $value($p(C)) || $value($p(D))} {
                         set out [list $p(Y) 0]

@@ -7,7 +7,7 @@ proc pip::lo8_ports {} {
 # Instances of the row, left to right: instance, cell, nets in the cell's port order. The
 # ring is folded about stage 2 (stages 2, 1, 3, 0, 4, 7, 5, 6), so that every stage sits at
 # most two stages from the next and stages 0, 1, 3 and 5 lie around the token gate that
-# reads them: lo8_token (TOK) beside stage 0, which it drives, then its NOR3 and inverter
+# reads them: lo8_token (TOK) beside stage 0, which it drives, then its NOR2 and inverter
 # (PRE). Stages 0, 1, 3 and 5 are the larger latch, as in cells/lo8.spice.
 proc pip::lo8_instances {} {
     set rows {
@@ -16,11 +16,11 @@ proc pip::lo8_instances {} {
         XRI inv_1p5 {RSTB rst}
         XS1 latch_reset {VDD s1 ck ckb rst}   XS2 latch_reset {s1 s2 ckb ck rst}
         XS3 latch_reset {s2 s3 ck ckb rst}    XS4 latch_reset {s3 run ckb ck rst}
-        XRN inv_1p1 {run runb}
+        XRN inv_3 {run runb}
     }
     foreach k {2 1 3 0 TOK PRE 4 7 5 6} {
         if {$k eq "PRE"} {
-            lappend rows XT1 nor3 {q1 q3 runb tb} XT2 inv_1p1 {tb te}
+            lappend rows XT1 nor2 {q3 q1 tb} XT2 inv_3 {tb te}
             continue
         }
         if {$k eq "TOK"} {
@@ -45,7 +45,7 @@ proc pip::lo8 {args} {
     set info(latch_x2) [lo8_latch -size 2]
     set info(latch_x3) [lo8_latch -size 3]
     set info(latch_reset) [lo8_latch -reset 1 -name lo8_latch_reset]
-    set info(nor3) [lo8_nor3]
+    set info(nor2) [lo8_nor2]
     set info(token) [lo8_token]
     set info(phase) [lo8_phase -name lo8_phase]
     dict for {cell size} [lo8_inv_sizes] {
@@ -53,7 +53,7 @@ proc pip::lo8 {args} {
         set info([string range $cell 4 end]) [lo8_inv -wn $wn -wp $wp -fingers $fingers -name $cell]
     }
     set order [dict create latch_x2 {D Q CK CKB} latch_x3 {D Q CK CKB} \
-                   latch_reset {D Q CK CKB RST} nor3 {A B C Y} token {A B C D E Y} \
+                   latch_reset {D Q CK CKB RST} nor2 {A B Y} token {A B C D E Y} \
                    phase {Q C PREVOFF OFF LO}]
 
     # ROW

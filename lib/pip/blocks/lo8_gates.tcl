@@ -22,8 +22,8 @@ proc pip::lo8_nor4_ports {} {
     return {A B C D Y VDD VSS}
 }
 
-proc pip::lo8_nor3_ports {} {
-    return {A B C Y VDD VSS}
+proc pip::lo8_nor2_ports {} {
+    return {A B Y VDD VSS}
 }
 
 proc pip::lo8_token_ports {} {
@@ -240,39 +240,40 @@ proc pip::lo8_nor4 {args} {
     return [dict merge $opts [lo8_nor_gate $name {A B C D} 1.1 4]]
 }
 
-proc pip::lo8_nor3 {args} {
-    set opts [getargs pip::lo8_nor3 {name lo8_nor3} $args]
+proc pip::lo8_nor2 {args} {
+    set opts [getargs pip::lo8_nor2 {name lo8_nor2} $args]
     dict with opts {}
     kit
-    return [dict merge $opts [lo8_nor_gate $name {A B C} 1 4]]
+    return [dict merge $opts [lo8_nor_gate $name {A B} 2.5 4]]
 }
 
 proc pip::lo8_nor4_cell {args} {
     return [write_cell [lo8_nor4 {*}$args] [lo8_nor4_ports]]
 }
 
-proc pip::lo8_nor3_cell {args} {
-    return [write_cell [lo8_nor3 {*}$args] [lo8_nor3_ports]]
+proc pip::lo8_nor2_cell {args} {
+    return [write_cell [lo8_nor2 {*}$args] [lo8_nor2_ports]]
 }
 
 # Token gate after lo8_token in cells/lo8.spice: four nfets side by side for A to D, and
-# the pfets on E (from VDD) and A (to Y) in series. A crosses to its pfet on metal 3 above
-# the rings; B, C and D leave from their nfet gates and E from its pfet gate.
+# the pfets on E (from VDD), D and A (to Y) in series. A and D cross to their pfets on metal
+# 3 above the rings; B and C leave from their nfet gates and E from its pfet gate.
 proc pip::lo8_token {args} {
     set opts [getargs pip::lo8_token {name lo8_token} $args]
     dict with opts {}
     kit
     set wn 8
-    set wp 20
-    set rows [lo8_rows $name [lrepeat 4 [list $wn 1]] [lrepeat 2 [list $wp 1]]]
+    lassign {28 28 20} we wd wa
+    set rows [lo8_rows $name [lrepeat 4 [list $wn 1]] [list [list $we 1] [list $wd 1] [list $wa 1]]]
     set nfets [dict get $rows nfets]
-    lassign [dict get $rows pfets] pe pa
+    lassign [dict get $rows pfets] pe pd pa
     set middle [dict get $rows middle]
 
     # supplies and the stack
     lo8_rail [lmap fet $nfets {dict get $fet A}] [lindex [dict get $rows nring] 0]
     lo8_rail [list [dict get $pe A]] [lindex [dict get $rows pring] 0]
-    lo8_series [dict get $pe B] [dict get $pa A]
+    lo8_series [dict get $pe B] [dict get $pd A]
+    lo8_series [dict get $pd B] [dict get $pa A]
     set points [lo8_supplies $rows]
 
     # Y
@@ -282,8 +283,11 @@ proc pip::lo8_token {args} {
     via_stack m2 m4 $middle $y
 
     # inputs
-    set level [expr {[lo8_highest [concat $nfets [list $pe $pa]]] + 0.9}]
-    lo8_link [list [dict get [lindex $nfets 0] gate] [dict get $pa gate]] $level
+    set level [lo8_highest [concat $nfets [list $pe $pd $pa]]]
+    foreach nfet [list [lindex $nfets 0] [lindex $nfets 3]] pfet [list $pa $pd] {
+        set level [expr {$level + 0.9}]
+        lo8_link [list [dict get $nfet gate] [dict get $pfet gate]] $level
+    }
     foreach net {A B C D} nfet $nfets {
         via_stack m1 m4 {*}[dict get $nfet gate]
         dict set points $net [dict get $nfet gate]
@@ -296,8 +300,9 @@ proc pip::lo8_token {args} {
     foreach net {A B C D} {
         lappend devices [lo8_device XMN$net [list Y $net VSS VSS] nfet $wn 1]
     }
-    lappend devices [lo8_device XMPE {p1 E VDD VDD} pfet $wp 1] \
-        [lo8_device XMPA {Y A p1 VDD} pfet $wp 1]
+    lappend devices [lo8_device XMPE {p1 E VDD VDD} pfet $we 1] \
+        [lo8_device XMPD {p2 D p1 VDD} pfet $wd 1] \
+        [lo8_device XMPA {Y A p2 VDD} pfet $wa 1]
     return [dict merge $opts $stubs [dict create devices $devices]]
 }
 

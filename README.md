@@ -56,11 +56,11 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 | `pip::lo8` | the LO generator after `cells/lo8.spice`: its inverters, latches, token gate and phase gates in one row over a channel, the ring folded about stage 2 | CKP CKN RSTB LO0..LO7 VDD VSS |
 | `pip::lo8_latch -size 1\|2\|3` | the ring latch of lo8 after its subcircuits in `cells/lo8.spice` (`lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3`): the nfets in a p ring, the pfets mirrored over them in an n well and n ring, the larger sizes repeating their devices side by side; ports on metal 4 at the bottom edge | D Q CK CKB VDD VSS |
 | `pip::lo8_latch -reset 1` | the synchroniser latch of lo8, the same with the NOR on RST | D Q CK CKB RST VDD VSS |
-| `pip::lo8_inv -wn -wp -fingers`, `pip::lo8_nor3`, `pip::lo8_nor4`, `pip::lo8_token`, `pip::lo8_phase` | the gates of lo8 after `cells/lo8.spice`: nfets in a p ring beside pfets in an n well and n ring, drawn by `pip::fet_row`; ports on metal 4 at the bottom edge (`doc/lo8_sky130.md`) | A Y VDD VSS; A B C Y VDD VSS; A B C D Y VDD VSS; A B C D E Y VDD VSS; Q C PREVOFF OFF LO VDD VSS |
+| `pip::lo8_inv -wn -wp -fingers`, `pip::lo8_nor2`, `pip::lo8_nor4`, `pip::lo8_token`, `pip::lo8_phase` | the gates of lo8 after `cells/lo8.spice`: nfets in a p ring beside pfets in an n well and n ring, drawn by `pip::fet_row`; ports on metal 4 at the bottom edge (`doc/lo8_sky130.md`) | A Y VDD VSS; A B Y VDD VSS; A B C D Y VDD VSS; A B C D E Y VDD VSS; Q C PREVOFF OFF LO VDD VSS |
 
 In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a source strip at each side, so neighbouring units share their sources in one diffusion. The `-units` of `cc_pair` counts the units of each device and must be even, since each pattern holds two units of each: ABBA with 2 units draws A, B, B, A, four fingers to each device. A mirror of 1:N has one input unit and N output units. With one finger a letter, A and B could not alternate on a shared diffusion, and the mirror's input could not sit between outputs.
 
-The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice` and extracted with wire resistance; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor3`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
+The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice` and extracted with wire resistance; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor2`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
 

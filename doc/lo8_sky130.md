@@ -1,6 +1,6 @@
-# LO generator lo8 on SKY130 (schematic)
+# LO generator lo8 on SKY130
 
-lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. Its latches and gates are drawn as cells (sections Layout of the latches and Layout of the gates), and every figure below is a schematic figure without wiring capacitance.
+lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one eighth of the LO period. It is the hand-written schematic `cells/lo8.spice` (subcircuit `lo8`), built from nfet_01v8 and pfet_01v8 only, all at L 0.15 um. Its latches and gates are drawn as cells (sections Layout of the latches and Layout of the gates) and placed in one row (section Layout of lo8). The sections up to Supply current give schematic figures without wiring capacitance; the extracted cell's figures, which the divider rows hold, are in the section Timing of the extracted lo8.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,7 +12,7 @@ lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one
 ## Circuit
 
 - Clock buffers. Each pin drives a chain of four inverters (0.9/1.8, 3/6.6, 10/22 and 39/57 um, nfet/pfet), tapered by about three. The chain from CKP gives the internal clock ck and the chain from CKN gives ckb. All clock charge is drawn from VDD (case T5), and the pins only see the first inverter. The last stage drives the clock wiring of the whole row, about 180 fF on each clock. In the first layout three stages ending in 8/18 um left the clock at 1.38 V (section Timing of the extracted lo8). The last stage's nfet is wide against its pfet. With 30/66 um, the extracted clocks stayed high for about 56 % of the period, ck and ckb were both high for about 30 ps at each edge, and that shortened the odd phases.
-- Ring. Eight latches in one ring, the even ones transparent while ck is high and the odd ones while ckb is high, so a token advances one stage per half clock period and every stage output is high for one clock period. Stage 0 does not take stage 7. Its input is the NOR of stages 1, 3 and 5 and of runb, as in a self-correcting one-hot counter. q5 falls in the half period before stage 0 opens, so two latch delays and the rise of d0 must fit in one clock period. With four pfets in series that rise did not fit under the extracted wiring (section Timing of the extracted lo8). The NOR is therefore split into two parts. A NOR3 and an inverter form te, the OR of q1, q3 and runb, which settles half a clock period or more before q5 falls. The token gate `lo8_token` then pulls d0 down through any of four 6.6 um nfets on q1, q3, q5 and runb, and up through two 16 um pfets in series, on te and on q5. When q1 or q3 rises, its nfet pulls d0 down before te turns the pfets off, which takes two gate delays. While stage 0 is opaque the two fight, and d0 is low well before stage 0 opens. A token is inserted only when the odd stages are empty, and any surplus token is pushed out of the ring within three clock periods. Only odd stages feed the NOR, since they are opaque while stage 0 is transparent.
+- Ring. Eight latches in one ring, the even ones transparent while ck is high and the odd ones while ckb is high, so a token advances one stage per half clock period and every stage output is high for one clock period. Stage 0 does not take stage 7. Its input is the NOR of stages 1, 3 and 5 and of runb, as in a self-correcting one-hot counter. q5 falls in the half period before stage 0 opens, so two latch delays and the rise of d0 must fit in one clock period. With four pfets in series that rise did not fit under the extracted wiring (section Timing of the extracted lo8). The NOR is therefore split into two parts. A NOR2 and an inverter (3/6.6 um) form te, the OR of q1 and q3, which settles half a clock period or more before q5 falls. The token gate `lo8_token` then pulls d0 down through any of four 8 um nfets on q1, q3, q5 and runb, and up through three pfets in series: 28 um on te, 28 um on runb and 20 um on q5, next to d0. In steady running the pfets on te and runb are already on when q5 falls. After reset, runb is the last input to fall, and d0 follows it through this one gate. A first version put runb into the NOR3 that formed te, and in one mismatch sample (13 at tt) the release 10 ps before a CKP fall let run rise just as stage 0 opened; runb, the NOR3, the inverter and the token gate then took 764 ps, d0 rose inside stage 0's next window, and a second token entered (section Timing of the extracted lo8). When q1 or q3 rises, its nfet pulls d0 down before te turns the pfets off, which takes two gate delays. While stage 0 is opaque the two fight, and d0 is low before stage 0 opens. runb comes from a 3/6.6 um inverter. A token is inserted only when the odd stages are empty, and any surplus token is pushed out of the ring within three clock periods. Only odd stages feed the NOR, since they are opaque while stage 0 is transparent.
 - Latch. A clocked inverter into the storage node, an output inverter and a weak clocked keeper (0.45/0.5 um). In the ring latch of size 1 (`lo8_latch`, not used by lo8) the input stage is 2.5/4 um and the output inverter 2.5/5.5 um. Sizes 2 and 3 (`lo8_latch_x2`, `lo8_latch_x3`) have two and three times its nfets and output pfet, and 6 um input pfets a copy, because the falling output waits for the input pfet stack. The keeper is the same in every size. The ring holds size 3 at stages 0, 1, 3 and 5 and size 2 at stages 2, 4, 6 and 7. The token gate's inputs and its output need the larger latch, for the loop through stage 0 described under Ring. The other stages have one latch delay in half a period.
 - Reset synchroniser. Two flip-flops, four latches with a NOR on the output that clears them while RSTB is low. They pass on the falling clock edge, so run settles while stage 0 is opaque. While run is low, the NOR holds stage 0 at zero and the ring empties within four clock periods. After release the NOR sees an empty ring and inserts the token, so the first phase is always LO0 (case R1).
 - Phase gates. LO_k is the NAND3 of stage k, the clock phase in which stage k is opaque (ckb for even k, ck for odd k) and the previous gate's inverted output, followed by an inverter driver (3.5/7.5 um). Every LO edge is therefore set by a clock edge. The falling edge of LO_k follows its own clock phase, and the rising edge of LO_k+1 waits until the NAND3 of phase k has turned LO_k off. This leaves a dead time of one NAND3 delay between adjacent phases (cases R1 and S3).
@@ -25,7 +25,7 @@ We took 20 fF as the load on each output. That is our estimate of the input of t
 
 A stage must settle within half a clock period before the opposite phase opens (case R8). The bench reads, for every stage and both directions, the time from the stage output crossing 90 % (10 % when falling) of VDD to the opening edge of the opposite buffered clock, and a run is taken to work only when all sixteen slacks are positive. It must also show the eight phases in order, each rise half a period after the previous one within 25 %, exactly one pulse per phase in four clock periods, a peak above 90 % of VDD and a positive gap at VDD/2 and at 0.4 V.
 
-The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, and the divider rows run there. The schematic column gives the highest working clock found by eight bisection steps between 1 and 5 GHz (resolution 16 MHz). The extracted cell is the one that counts, and its figures are in the section Timing of the extracted lo8: at ss_hot and 1.62 V it works at 1.76 GHz with 10.6 ps of settling slack.
+The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, and the divider rows run there. The schematic column gives the highest working clock found by eight bisection steps between 1 and 5 GHz (resolution 16 MHz). The extracted cell is the one that counts, and its figures are in the section Timing of the extracted lo8: at ss_hot and 1.62 V it works at 1.76 GHz with 5.2 ps of settling slack.
 
 | Corner | Supply | Schematic maximum clock | Schematic slack at 1.76 GHz |
 |---|---|---|---|
@@ -35,7 +35,7 @@ The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, and the divider rows r
 | ff_cold, -40 C | 1.98 V | none: the gap at 0.4 V is -1.2 ps already at 1 GHz | 209.2 ps |
 | ff_cold, -40 C | 1.62 V | 4.00 GHz | 179.0 ps |
 
-The schematic is sized for the wiring of the layout, so it runs far faster without it. At ff_cold and 1.98 V adjacent schematic phases overlap at 0.4 V by 1.2 ps, because the 8 um phase gates are fast without wiring. The extracted cell keeps 7.9 ps there.
+The schematic is sized for the wiring of the layout, so it runs far faster without it. At ff_cold and 1.98 V adjacent schematic phases overlap at 0.4 V by 1.2 ps, because the 8 um phase gates are fast without wiring. The extracted cell keeps 8.0 ps there.
 
 ## Start-up and recovery
 
@@ -45,6 +45,8 @@ The recovery was proved on a logic model, `benches/probes/lo8_states.tcl`. It re
 |---|---|---|---|
 | every ring state in both phases, run high | 512 | 0 | 6 half periods (3 clock periods) |
 | every ring and synchroniser state in both phases | 8192 | 0 | 6 half periods (3 clock periods) |
+
+From power-up with every node at 0 V and RSTB high, the extracted cell's first LO0 came 4.18 to 4.48 clock periods after the clock's first edge at the pins, with no other LO pulse before it; that time holds the clock buffers and the latches starting from 0 V besides the recovery. The divider bench's power-up window therefore opens five clock periods after power-up.
 
 With RSTB low from any of the 8192 states, the ring and the outputs are empty within 8 half periods, and after release the first phase high is LO0 in every case. LO0 rises in the sixth half period when RSTB is released in a half period with CKP low, and in the fifth otherwise. The stated recovery time of lo8 is three clock periods, counted from the buffered clock edge.
 
@@ -64,7 +66,7 @@ On the earlier schematic, the point where the first flop just misses its edge la
 | ss_hot | 1.62 V | 15.9 ps | 42.3 ps | 269.8 ps |
 | ff_cold | 1.98 V | -1.2 ps | 17.1 ps | 295.2 ps |
 
-The figures are schematic figures at 1.6 GHz, and 0.4 V lies a little below the switch threshold. The extracted cell has longer gaps, because its wiring delays the interlock (section Timing of the extracted lo8: 7.9 ps at 0.4 V at ff_cold and 1.98 V, 1.76 GHz). Gap and width are the smallest over the eight phases, the gap from the fall of LO_k to the rise of LO_k+1 on the lo8 outputs with 20 fF. The gap that matters is at the switch gates behind the rfcore drivers (case S3). The extracted 7.9 ps at ff_cold and 1.98 V is the smallest margin for driver skew and will be re-read there.
+The figures are schematic figures at 1.6 GHz, and 0.4 V lies a little below the switch threshold. The extracted cell has longer gaps, because its wiring delays the interlock (section Timing of the extracted lo8: 8.0 ps at 0.4 V at ff_cold and 1.98 V, 1.76 GHz). Gap and width are the smallest over the eight phases, the gap from the fall of LO_k to the rise of LO_k+1 on the lo8 outputs with 20 fF. The gap that matters is at the switch gates behind the rfcore drivers (case S3). The extracted 8.0 ps at ff_cold and 1.98 V is the smallest margin for driver skew and will be re-read there.
 
 ## Duty cycle
 
@@ -96,7 +98,7 @@ Mean VDD current over one LO period, with the 20 fF loads. The clock pins add no
 | ff_cold | 1.98 V | 3.756 mA | 4.133 mA | 3.46 fF |
 | ff_cold | 1.62 V | 2.963 mA | 3.261 mA | 3.31 fF |
 
-These are schematic figures, without wiring. At ff_cold, 1.98 V and 1.6 GHz the schematic takes 7.4 mW and the extracted cell EXTRACTED_POWER, against the 1.8 mW that the architecture's budget table gives the whole LO path at ff_cold. Most of it is the clock buffers, the latch clocks and the wiring they drive at 1.6 GHz. This is open (section Timing of the extracted lo8), and it grows with the rfcore drivers.
+These are schematic figures, without wiring. At ff_cold, 1.98 V and 1.6 GHz the schematic takes 7.4 mW and the extracted cell 12.9 mW (6.52 mA), against the 1.8 mW that the architecture's budget table gives the whole LO path at ff_cold. Most of it is the clock buffers, the latch clocks and the wiring they drive at 1.6 GHz. This is open (section Timing of the extracted lo8), and it grows with the rfcore drivers.
 
 ## Layout of the gates
 
@@ -120,13 +122,13 @@ The fets of one ring are 0.3 um apart (rule `row_space`) and the p ring is 0.4 u
 | `lo8_inv_1p5` | lo8_inv 1.5/3.3 | 1.5 | 3.3 | 6.855 x 8.67 | 10.2 fF |
 | `lo8_inv_1p1` | lo8_inv 1.1/2.5 | 1.1 | 2.5 | 6.855 x 7.87 | 9.2 fF |
 | `lo8_nor4` | lo8_nor4 | 4 of 1.1 (A, B, C, D) | 4 of 4 in series (D, C, B, A from the left) | 14.115 x 11.85 | 33.7 fF |
-| `lo8_nor3` | lo8_nor3 | 3 of 1 (A, B, C) | 3 of 4 in series (C, B, A from the left) | 11.695 x 10.95 | 25.6 fF |
-| `lo8_token` | lo8_token | 4 of 8 (A, B, C, D) | 2 of 20 in series (E, A from the left) | 11.335 x 25.37 | 66.6 fF |
+| `lo8_nor2` | lo8_nor2 | 2 of 2.5 (A, B) | 2 of 4 in series (B, A from the left) | 9.275 x 10.05 | 19.1 fF |
+| `lo8_token` | lo8_token | 4 of 8 (A, B, C, D) | 28, 28 and 20 in series (E, D, A from the left) | 12.725 x 34.05 | 99.3 fF |
 | `lo8_phase` | lo8_phase | 3 of 8 in series (Q, C, PREVOFF), driver 3.5 | driver 2 fingers of 3.75, then 1, 8 and 1 (Q, C, PREVOFF) | 14.635 x 15.85 | 48.1 fF |
 
 Widths are in um. Wiring is the capacitance of the extracted wiring without resistance, as signoff's pex gives it.
 
-The 2.5/5.5 and 8/18 um inverters and `lo8_nor4` are cells of the library that lo8 no longer uses (section Timing of the extracted lo8). `pip::lo8_nor3` and `pip::lo8_nor4` are drawn by one procedure, `pip::lo8_nor_gate`. In `lo8_token`, A joins its nfet gate to its pfet gate over metal 3 as the NORs' inputs do, B, C and D leave from their nfet gates, and E from its pfet gate.
+The 2.5/5.5 and 8/18 um inverters and `lo8_nor4` are cells of the library that lo8 no longer uses (section Timing of the extracted lo8). `pip::lo8_nor2` and `pip::lo8_nor4` are drawn by one procedure, `pip::lo8_nor_gate`. In `lo8_token`, A and D join their nfet gates to their pfet gates over metal 3 as the NORs' inputs do, B and C leave from their nfet gates, and E from its pfet gate.
 
 Each inverter size has a wrapper subcircuit of the cell's name at the end of `cells/lo8.spice` (for example `lo8_inv_2p5`, which holds one `lo8_inv` with wn=2.5 and wp=5.5), and signoff compares every cell with the subcircuit of its name there. The series devices are separate fets joined in metal, so the stacks match the schematic device for device. The fingers of the inverters from 2.5/5.5 um up are parallel devices, which signoff's LVS merges with their widths summed, as the kits' netgen set-ups do, so it holds for example W 39 and 57 um against the schematic's single devices.
 
@@ -134,7 +136,7 @@ Each inverter size has a wrapper subcircuit of the cell's name at the end of `ce
 
 ## Open points
 
-- The settling margin of the extracted cell at ss_hot and 1.62 V is 10.6 ps (stage 0).
+- The settling margin of the extracted cell at ss_hot and 1.62 V is 5.2 ps (stages 0 and 5).
 - The LO power is far above the budget line (section Supply current).
 - The skew of 25 to 40 ps between odd and even phases (section Timing of the extracted lo8).
 - The edge sigma goal of about 3 ps (case S4) needs the mismatch samples' edges, which the divider bench does not print.
@@ -142,23 +144,26 @@ Each inverter size has a wrapper subcircuit of the cell's name at the end of `ce
 
 ## Runs
 
-The cell is unchanged since commit 0b8e3ef. Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thread a run, corners from `benches/corners.sh`, 35 ps clock edges and 20 fF loads. In steady runs RSTB is released after 6.5 clock periods and one LO period is read after 20.
+Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thread a run, corners from `benches/corners.sh`, 35 ps clock edges and 20 fF loads. In steady runs RSTB is released after 6.5 clock periods and one LO period is read after 20; the runs of commit 3e886ce end at 34 clock periods, the earlier ones at 30. `cell=FILE` runs the same bench on another netlist of lo8, and `conditions="CORNER:SUPPLY ..."` narrows the corners of the corners and maximum modes.
 
-| Figures | Command | Driver at |
+| Figures | Command | Netlist at |
 |---|---|---|
-| maximum clock | `bash benches/lo8.sh maximum` | 0b8e3ef |
-| slack, gap, width, current, pin capacitance at 1.76 GHz | `bash benches/lo8.sh corners 1.76e9` | 0b8e3ef |
-| gap, width, current, pin capacitance at 1.6 GHz | `bash benches/lo8.sh corners 1.6e9` | 6636bee |
-| duty cycle | `bash benches/lo8.sh duty tt 1.8 1.76e9`, and ss_hot 1.62, ff_cold 1.98 | 6636bee |
-| reset release | `bash benches/lo8.sh release CORNER 1.62 1.76e9` at tt, ss_hot and ff_cold | 73ff676 |
-| start states without reset | `bash benches/lo8.sh powerup CORNER 1.62 1.76e9` at tt, ss_hot and ff_cold | 73ff676 |
-| recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 6636bee |
+| schematic maximum clock | `bash benches/lo8.sh maximum` | 3e886ce |
+| schematic slack, current and pin capacitance at 1.76 GHz | `bash benches/lo8.sh corners 1.76e9` | 3e886ce |
+| schematic gap, width, current and pin capacitance at 1.6 GHz | `bash benches/lo8.sh corners 1.6e9` | 3e886ce |
+| schematic duty cycle | `bash benches/lo8.sh duty tt 1.8 1.76e9`, and ss_hot 1.62, ff_cold 1.98 | 3e886ce |
+| schematic reset release at tt | `bash benches/lo8.sh release tt 1.62 1.76e9` | 3e886ce |
+| schematic reset release at three corners, start states without reset | `bash benches/lo8.sh release` and `powerup CORNER 1.62 1.76e9` | 73ff676 |
+| recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 3e886ce |
+| extracted slack, peaks, widths, gaps, current and pin capacitance at 1.76 GHz | `cell=lo8.spice bash benches/lo8.sh corners 1.76e9`, on the netlist of `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef` | 3e886ce |
+| extracted current at 1.6 GHz | `cell=lo8.spice conditions="ff_cold:1.98 tt:1.62" bash benches/lo8.sh corners 1.6e9` (6.52 and 5.29 mA) | 3e886ce |
+| the first layout's study | `benches/probes/lo8_copy.tcl` and `cell=COPY bash benches/lo8.sh edges CORNER 1.62 1.76e9` (section Timing of the extracted lo8) | 78e87e9 |
 
-A steady run takes 2 to 6 s of analysis time.
+A steady run of the schematic takes 10 to 25 s of analysis time, and of the extracted cell 60 to 90 s.
 
-## Sign-off on the schematic
+## Sign-off
 
-The divider bench (`doc/divider_bench.md`) holds this schematic at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). These runs held the schematic before lo8 had a layout. With the layout in the library the rows hold the extracted cell, which fails them (section Layout of lo8).
+The divider bench (`doc/divider_bench.md`) holds lo8 at 1.76 GHz with 20 fF on each output, five reset releases and a power-up run. Before lo8 had a layout, `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 mismatch samples at tt and of the three corners on the schematic, all at 1.62 V (items divider_yield/schematic and divider_corners/schematic). The rows now hold the extracted cell (section Timing of the extracted lo8).
 
 ## Layout of the latches
 
@@ -199,19 +204,19 @@ Both cells passed drc, lvs, pex and lef in `signoff run signoff/frontend_sky130.
 
 ## Layout of lo8
 
-`pip::lo8` places the cells of the schematic in one row and joins them by `pip::channel_row` (`lib/pip/channel.tcl`). Every port stub drops onto a metal 3 track in a channel under the row. VDD and VSS run the whole width on 3 um tracks at the channel's foot. ck takes the top track and ckb the lowest signal track, next to VSS (`pip::channel_plan`, tests `track-7` to `track-11`), so that the two clocks do not run side by side. Every other net takes its track by the left-edge rule (tests `track-1` to `track-6`). The clock buffers and the synchroniser stand at the left. The ring follows, folded about stage 2 (stages 2, 1, 3, 0, 4, 7, 5, 6), each latch beside its phase gate, so that every stage is at most two stages from the next. The token gate stands between stage 0, which it drives, and stage 4, with its NOR3 and inverter after it, so that stages 0, 1, 3 and 5 lie within three slots of it. The cells stand 1.3 um apart, the n well spacing (nwell.2a asks 1.27 um), in place of the 3 um of the first layout.
+`pip::lo8` places the cells of the schematic in one row and joins them by `pip::channel_row` (`lib/pip/channel.tcl`). Every port stub drops onto a metal 3 track in a channel under the row. VDD and VSS run the whole width on 3 um tracks at the channel's foot. ck takes the top track and ckb the lowest signal track, next to VSS (`pip::channel_plan`, tests `track-7` to `track-11`), so that the two clocks do not run side by side. Every other net takes its track by the left-edge rule (tests `track-1` to `track-6`). The clock buffers and the synchroniser stand at the left. The ring follows, folded about stage 2 (stages 2, 1, 3, 0, 4, 7, 5, 6), each latch beside its phase gate, so that every stage is at most two stages from the next. The token gate stands between stage 0, which it drives, and stage 4, with its NOR2 and inverter after it, so that stages 0, 1, 3 and 5 lie within three slots of it. The cells stand 1.3 um apart, the n well spacing (nwell.2a asks 1.27 um), in place of the 3 um of the first layout.
 
-The cell is 415.1 by 43.2 um. It passes drc, lvs (239 devices after parallel copies are merged, 13 ports), pex (1817 fF of wiring) and lef in `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef`. The wiring on the nets that set the timing:
+The cell is 416.2 by 50.9 um. It passes drc, lvs (238 devices after parallel copies are merged, 13 ports), pex (1848 fF of wiring) and lef in `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef`. The wiring on the nets that set the timing:
 
 | Net | First layout | This layout |
 |---|---|---|
-| ck, ckb | 157.8, 156.5 fF (47.7 fF between them) | 179.6, 183.4 fF |
-| d0 | 33.4 fF | 40.0 fF |
-| q1, q3, q5 | 41.7, 46.6, 46.1 fF | 71.9, 61.9, 60.8 fF |
-| off0, off1 | 29.2, 33.3 fF | 33.2, 28.4 fF |
-| all nets | 1275 fF | 1817 fF |
+| ck, ckb | 157.8, 156.5 fF (47.7 fF between them) | 179.2, 189.9 fF |
+| d0 | 33.4 fF | 42.0 fF |
+| q1, q3, q5 | 41.7, 46.6, 46.1 fF | 73.3, 63.2, 67.5 fF |
+| off0, off1 | 29.2, 33.3 fF | 36.1, 28.4 fF |
+| all nets | 1275 fF | 1848 fF |
 
-The larger latches and gates carry more wiring of their own, so the total grew by 42 %. The next section shows why the cell now works.
+The larger latches and gates carry more wiring of their own, so the total grew by 45 %. The next section shows why the cell now works.
 
 ## Timing of the extracted lo8
 
@@ -270,7 +275,7 @@ Wider devices alone did not close the timing. With single-finger devices each wi
 - The latches of size 2 and 3 repeat their devices side by side, so they grow in width and keep the height of size 1.
 - ck takes the channel's top track and ckb the lowest signal track, next to VSS, with the other nets between them. The coupling between the two fell from 47.7 to about 20 fF.
 - The clock chains have four stages ending in 39/57 um.
-- The NOR4 became a NOR3 with an inverter and the token gate, so d0 rises through two pfets. The gate stands beside stage 0, and the ring is folded about stage 2 so that stages 0, 1, 3 and 5 lie near it.
+- The NOR4 became a NOR2 with an inverter and the token gate, so d0 rises through one gate with its other pfets already on. The gate stands beside stage 0, and the ring is folded about stage 2 so that stages 0, 1, 3 and 5 lie near it.
 - The phase gates have 8 um stacks, an 8 um clock pfet and 1 um pfets on stage k and on the previous gate's output.
 - The cells stand 1.3 um apart instead of 3 um.
 
@@ -278,21 +283,21 @@ Each step was tried first on copies of the extracted netlist of the step before,
 
 | Corner | Supply | Least settling slack | Least LO peak | Width at VDD/2 | Gap at VDD/2 | Gap at 0.4 V | Supply current | Pin capacitance |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 V | 86.3 ps | 1.87 V | 204.4 to 235.7 ps | 58.9 ps | 25.6 ps | 6.55 mA | 6.91 fF |
-| tt | 1.62 V | 48.4 ps | 1.68 V | 183.0 to 227.6 ps | 72.8 ps | 37.7 ps | 5.79 mA | 6.78 fF |
-| ss_hot | 1.62 V | 10.6 ps | 1.60 V | 163.2 to 214.5 ps | 84.9 ps | 44.5 ps | 5.80 mA | 6.73 fF |
-| ff_cold | 1.98 V | 138.0 ps | 2.05 V | 235.9 to 255.9 ps | 34.9 ps | 7.9 ps | 7.17 mA | 7.01 fF |
-| ff_cold | 1.62 V | 80.3 ps | 1.70 V | 210.1 to 246.8 ps | 51.7 ps | 21.9 ps | 5.71 mA | 6.80 fF |
+| tt | 1.8 V | 83.2 ps | 1.87 V | 197.7 to 236.1 ps | 58.9 ps | 25.6 ps | 6.58 mA | 6.91 fF |
+| tt | 1.62 V | 46.6 ps | 1.68 V | 174.2 to 228.1 ps | 72.8 ps | 37.7 ps | 5.81 mA | 6.77 fF |
+| ss_hot | 1.62 V | 5.2 ps | 1.60 V | 159.9 to 215.2 ps | 84.9 ps | 44.5 ps | 5.81 mA | 6.73 fF |
+| ff_cold | 1.98 V | 136.1 ps | 2.05 V | 231.0 to 256.3 ps | 34.9 ps | 8.0 ps | 7.21 mA | 7.00 fF |
+| ff_cold | 1.62 V | 75.2 ps | 1.70 V | 203.1 to 247.2 ps | 51.7 ps | 21.9 ps | 5.74 mA | 6.79 fF |
 
 The pin capacitance holds the wiring of the CKP track, twice the 3.3 to 3.5 fF of the schematic.
-`signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` then read phases_ok 1 and order_ok 1 in all six transients at each corner:
+`signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` then read phases_ok 1 and order_ok 1 in the five releases at each corner. The power-up run read the same once its window opened five clock periods after power-up instead of four: the first LO0 came 4.31 (tt), 4.48 (ss_hot) and 4.18 (ff_cold) clock periods after power-up, with no other LO pulse before it, and the measurement had anchored on it and found no LO7 before it. The power-up transient was run again alone with the new window (the deck's own lines, the same netlist and corners), and read phases_ok 1.
 
 | Corner, 1.62 V | min_gap_ps | skew_ps |
 |---|---|---|
-| tt | 54.9 to 55.0 | 31.4 to 37.3 |
-| ss_hot | 64.4 to 64.7 | 32.8 to 40.3 |
-| ff_cold | 36.4 | 25.3 to 30.7 |
+| tt | 54.8 to 55.0 | 34.2 to 35.7 |
+| ss_hot | 64.4 to 64.6 | 33.7 |
+| ff_cold | 36.4 | 31.4 to 32.4 |
 
-The margin is thin at ss_hot: stage 0 settles 10.6 ps before the opposite phase opens. The skew of 25 to 40 ps comes from the odd and even phases, which start from different clock edges through gates of different wiring. It is a systematic error that HRR has to take (case S4), and it is printed for that.
+The margin is thin at ss_hot: stages 0 and 5 settle 5.2 ps before the opposite phase opens. The skew of 25 to 40 ps comes from the odd and even phases, which start from different clock edges through gates of different wiring. It is a systematic error that HRR has to take (case S4), and it is printed for that.
 
-The price is power. At tt, 1.62 V and 1.76 GHz the extracted cell draws 5.8 mA. The first layout drew 2.6 mA there but did not work, and the first schematic, without wiring, drew 1.26 mA. The LO line of the architecture's budget table is 1.8 mW at ff_cold. The next round has to cut the switched capacitance: denser cells, a shorter clock (two rows about a clock spine), and smaller latches where the slack allows.
+The price is power. At tt, 1.62 V and 1.76 GHz the extracted cell draws 5.81 mA. The first layout drew 2.6 mA there but did not work, and the first schematic, without wiring, drew 1.26 mA. At ff_cold, 1.98 V and 1.6 GHz (f_LO 400 MHz) it draws 6.52 mA, 12.9 mW, more than the 12 mW that the row power_400 allows for LO and Gm together. At 1 GHz (f_LO 250 MHz) it would take about 8 mW of the 12 mW of power_250, scaled with the clock and not run. The LO line of the architecture's budget table is 1.8 mW. So lo8 now meets the divider rows and blocks the row power_400. The next round has to cut the switched capacitance: denser cells, a shorter clock (two rows about a clock spine) and smaller latches where the slack allows.
