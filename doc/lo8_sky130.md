@@ -144,7 +144,7 @@ Each inverter size has a wrapper subcircuit of the cell's name at the end of `ce
 
 ## Runs
 
-Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thread a run, corners from `benches/corners.sh`, 35 ps clock edges and 20 fF loads. In steady runs RSTB is released after 6.5 clock periods and one LO period is read after 20; the runs of commit 3e886ce end at 34 clock periods, the earlier ones at 30. `cell=FILE` runs the same bench on another netlist of lo8, and `conditions="CORNER:SUPPLY ..."` narrows the corners of the corners and maximum modes.
+Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thread a run, corners from `benches/corners.sh`, 35 ps clock edges and 20 fF loads. In steady runs RSTB is released after 6.5 clock periods and one LO period is read after 20; the runs from commit 3e886ce on end at 34 clock periods, the earlier ones at 30. `cell=FILE` runs the same bench on another netlist of lo8, and `conditions="CORNER:SUPPLY ..."` narrows the corners of the corners and maximum modes.
 
 | Figures | Command | Netlist at |
 |---|---|---|
@@ -154,10 +154,13 @@ Every run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one ngspice thr
 | schematic duty cycle | `bash benches/lo8.sh duty tt 1.8 1.76e9`, and ss_hot 1.62, ff_cold 1.98 | 3e886ce |
 | schematic reset release at tt | `bash benches/lo8.sh release tt 1.62 1.76e9` | 3e886ce |
 | schematic reset release at three corners, start states without reset | `bash benches/lo8.sh release` and `powerup CORNER 1.62 1.76e9` | 73ff676 |
-| recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 3e886ce |
-| extracted slack, peaks, widths, gaps, current and pin capacitance at 1.76 GHz | `cell=lo8.spice bash benches/lo8.sh corners 1.76e9`, on the netlist of `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef` | 3e886ce |
+| recovery enumeration | `tclsh benches/probes/lo8_states.tcl` (15 s) | 21f4139 |
+| extracted slack, peaks, widths, gaps, current and pin capacitance at 1.76 GHz | `cell=lo8.spice bash benches/lo8.sh corners 1.76e9`, on the netlist of `signoff run signoff/frontend_sky130.toml --only drc,lvs,pex,lef` | 21f4139 |
 | extracted current at 1.6 GHz | `cell=lo8.spice conditions="ff_cold:1.98 tt:1.62" bash benches/lo8.sh corners 1.6e9` (6.52 and 5.29 mA) | 3e886ce |
+| divider bench on the extracted cell | `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` | 21f4139 |
 | the first layout's study | `benches/probes/lo8_copy.tcl` and `cell=COPY bash benches/lo8.sh edges CORNER 1.62 1.76e9` (section Timing of the extracted lo8) | 78e87e9 |
+
+The schematic of commit 21f4139 differs from that of 3e886ce only in the token gate (three pfets in series with runb among them, and a NOR2 for te in place of a NOR3 with runb) and in the 3/6.6 um inverters for runb and te. Its schematic tables were not run again, and the extracted current at 1.6 GHz was read on the layout of 3e886ce.
 
 A steady run of the schematic takes 10 to 25 s of analysis time, and of the extracted cell 60 to 90 s.
 
@@ -300,4 +303,4 @@ The pin capacitance holds the wiring of the CKP track, twice the 3.3 to 3.5 fF o
 
 The margin is thin at ss_hot: stages 0 and 5 settle 5.2 ps before the opposite phase opens. The skew of 25 to 40 ps comes from the odd and even phases, which start from different clock edges through gates of different wiring. It is a systematic error that HRR has to take (case S4), and it is printed for that.
 
-The price is power. At tt, 1.62 V and 1.76 GHz the extracted cell draws 5.81 mA. The first layout drew 2.6 mA there but did not work, and the first schematic, without wiring, drew 1.26 mA. At ff_cold, 1.98 V and 1.6 GHz (f_LO 400 MHz) it draws 6.52 mA, 12.9 mW, more than the 12 mW that the row power_400 allows for LO and Gm together. At 1 GHz (f_LO 250 MHz) it would take about 8 mW of the 12 mW of power_250, scaled with the clock and not run. The LO line of the architecture's budget table is 1.8 mW. So lo8 now meets the divider rows and blocks the row power_400. The next round has to cut the switched capacitance: denser cells, a shorter clock (two rows about a clock spine) and smaller latches where the slack allows.
+The price is power. At tt, 1.62 V and 1.76 GHz the extracted cell draws 5.81 mA. The first layout drew 2.6 mA there but did not work, and the first schematic, without wiring, drew 1.26 mA. At ff_cold, 1.98 V and 1.6 GHz (f_LO 400 MHz) the layout of commit 3e886ce, which differs only in the token gate, drew 6.52 mA, 12.9 mW, more than the 12 mW that the row power_400 allows for LO and Gm together. At 1 GHz (f_LO 250 MHz) it would take about 8 mW of the 12 mW of power_250, scaled with the clock and not run. The LO line of the architecture's budget table is 1.8 mW. So lo8 now meets the divider rows and blocks the row power_400. The next round has to cut the switched capacitance: denser cells, a shorter clock (two rows about a clock spine) and smaller latches where the slack allows.
