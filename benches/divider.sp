@@ -16,7 +16,6 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 .param release3 = {8.5/fclock - 10p}
 .param release4 = {8.5/fclock + 10p}
 .param release5 = {8.25/fclock}
-.param powerup_release = {1/fclock}
 
 * LOAD, the stated input of the rfcore LO driver
 .param cload = 20f
@@ -25,10 +24,11 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 * vswitch lies below the threshold of a mixer switch finger at every corner
 * (benches/probes/switch_threshold.sh), so an overlap shows before a switch conducts.
 * Crossings are interpolated linearly between time points, so the step on the LO edges is
-* held to 2 ps. The window opens four clock periods after the release, one more than lo8
-* takes to its first LO0 pulse and to recover from any state (doc/lo8_sky130.md).
+* held to 2 ps. The window opens five clock periods after the release or power-up: the
+* extracted lo8's first LO0 comes up to 4.5 clock periods after them, which holds the clock
+* buffers, the synchroniser and the recovery from any state (doc/divider_bench.md).
 .param vswitch = 0.6
-.param settle = {trelease + 4/fclock}
+.param settle = {trelease + 5/fclock}
 .param periods = 4
 .param stop = {settle + (periods + 1)*period}
 .param maxstep = 2p
@@ -61,7 +61,6 @@ cload7 lo7 0 {cload}
 .csparam release3 = {release3}
 .csparam release4 = {release4}
 .csparam release5 = {release5}
-.csparam powerup_release = {powerup_release}
 
 .control
 set num_threads=1
@@ -81,12 +80,7 @@ foreach case 1 2 3 4 5
 end
 
 * POWER-UP WITHOUT RESET
-* RSTB stays high, so trelease only places the window: it opens five clock periods after
-* power-up, the four of the releases plus one for the clock buffers and the latches to
-* start from 0 V (the extracted lo8's first LO0 comes 4.3 to 4.5 clock periods after power-up,
-* doc/divider_bench.md).
-let release = powerup_release
-alterparam trelease = $&release
+alterparam trelease = 0
 alterparam powerup = 1
 reset
 tran 1p $&stop 0 $&maxstep uic

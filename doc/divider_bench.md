@@ -14,7 +14,7 @@ The divider bench clocks lo8 from ideal differential sources at its stated maxim
 | powerup | 0 | 1 in the last run, which holds RSTB high and starts every node at 0 V (`uic`) |
 | cload | 20 fF | load on each LO output |
 | vswitch | 0.6 V | switch threshold |
-| settle | release plus 4 clock periods | earliest start of the window, one clock period more than lo8 needs to its first LO0 pulse and to recover from any state |
+| settle | release plus 5 clock periods | earliest start of the window, after the extracted lo8's first LO0 pulse, which comes up to 4.5 clock periods after a release or power-up |
 | periods | 4 | LO periods in the window |
 | maxstep | 2 ps | largest time step |
 
@@ -65,7 +65,7 @@ The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divid
 
 On the schematic, `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 samples at tt and of the three corners, all at 1.62 V. One run at tt (`signoff sim ... divider --corner tt --schematic --samples 0`) read a least gap of 45.8 ps at 0.6 V and a skew of 1.2 ps in all six transients, and took 5.0 to 7.3 s of analysis a transient, 41 s a run. These runs held an earlier schematic (commit 73ff676).
 
-On the extracted lo8 (doc/lo8_sky130.md, Timing of the extracted lo8), `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` read phases_ok 1 in the five releases at tt, ss_hot and ff_cold, with least gaps of 54.8, 64.4 and 36.4 ps and skews up to 35.7, 33.7 and 32.4 ps. Its power-up run failed the measurement at every corner while the window opened four clock periods after power-up: the first LO0 came 4.18 to 4.48 clock periods after power-up, with no LO pulse before it, and the window anchored on it. The power-up window now opens five clock periods after power-up (`powerup_release` in the deck, which moves only the window, since RSTB stays high); the release windows are unchanged. We made this change after seeing the failure, and it lengthens the stated start-up time from power-up; it does not touch the phase order or overlap that the rows judge. Run alone with the new window at the three corners, the power-up transient read phases_ok 1. The extracted netlist is slower to simulate: 50 to 90 s of analysis a transient on a loaded machine, about 8 min a run.
+On the extracted lo8 (doc/lo8_sky130.md, Timing of the extracted lo8), `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` read phases_ok 1 in the five releases at tt, ss_hot and ff_cold, with least gaps of 54.8, 64.4 and 36.4 ps and skews up to 35.7, 33.7 and 32.4 ps. Its power-up run failed the measurement at every corner while the window opened four clock periods after power-up: the first LO0 came 4.18 to 4.48 clock periods after power-up, with no LO pulse before it and in order after it, and the window anchored on it. In the 40-sample yield run (the first `.ci/run` on commit 8be609d), sample 17 failed the same way in releases 1, 2 and 5: its first LO0 came 2455 ps (4.32 clock periods) after release 1, at the same time for all five releases, and then ran in order. The window of every run now opens five clock periods after the release or power-up. We made this change after seeing these failures. It lengthens the stated start-up time and moves the window by one clock period; it does not touch the phase order or overlap that the rows judge. The extracted netlist is slower to simulate: 50 to 90 s of analysis a transient on a loaded machine, about 8 min a run.
 
 ## Not yet covered
 

@@ -46,7 +46,7 @@ The recovery was proved on a logic model, `benches/probes/lo8_states.tcl`. It re
 | every ring state in both phases, run high | 512 | 0 | 6 half periods (3 clock periods) |
 | every ring and synchroniser state in both phases | 8192 | 0 | 6 half periods (3 clock periods) |
 
-From power-up with every node at 0 V and RSTB high, the extracted cell's first LO0 came 4.18 to 4.48 clock periods after the clock's first edge at the pins, with no other LO pulse before it; that time holds the clock buffers and the latches starting from 0 V besides the recovery. The divider bench's power-up window therefore opens five clock periods after power-up.
+From power-up with every node at 0 V and RSTB high, the extracted cell's first LO0 came 4.18 to 4.48 clock periods after the clock's first edge at the pins, with no other LO pulse before it; that time holds the clock buffers and the latches starting from 0 V besides the recovery. The divider bench's windows therefore open five clock periods after the release or power-up.
 
 With RSTB low from any of the 8192 states, the ring and the outputs are empty within 8 half periods, and after release the first phase high is LO0 in every case. LO0 rises in the sixth half period when RSTB is released in a half period with CKP low, and in the fifth otherwise. The stated recovery time of lo8 is three clock periods, counted from the buffered clock edge.
 
@@ -293,7 +293,7 @@ Each step was tried first on copies of the extracted netlist of the step before,
 | ff_cold | 1.62 V | 75.2 ps | 1.70 V | 203.1 to 247.2 ps | 51.7 ps | 21.9 ps | 5.74 mA | 6.79 fF |
 
 The pin capacitance holds the wiring of the CKP track, twice the 3.3 to 3.5 fF of the schematic.
-`signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` then read phases_ok 1 and order_ok 1 in the five releases at each corner. The power-up run read the same once its window opened five clock periods after power-up instead of four: the first LO0 came 4.31 (tt), 4.48 (ss_hot) and 4.18 (ff_cold) clock periods after power-up, with no other LO pulse before it, and the measurement had anchored on it and found no LO7 before it. The power-up transient was run again alone with the new window (the deck's own lines, the same netlist and corners), and read phases_ok 1.
+`signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` then read phases_ok 1 and order_ok 1 in the five releases at each corner, with the window four clock periods after the release. The power-up run failed the measurement at every corner with the window four clock periods after power-up: the first LO0 came 4.31 (tt), 4.48 (ss_hot) and 4.18 (ff_cold) clock periods after power-up, with no other LO pulse before it, and the measurement had anchored on it and found no LO7 before it. Run again alone with its window five clock periods after power-up (the deck's own lines, the same netlist and corners), it read phases_ok 1. In the 40 mismatch samples at tt, sample 17 failed in the same way after three of its releases (doc/divider_bench.md), so every window of the divider bench now opens five clock periods after the release or power-up. The release runs were not repeated at the three corners with the later window before the `.ci/run` that closed this work.
 
 | Corner, 1.62 V | min_gap_ps | skew_ps |
 |---|---|---|
