@@ -45,4 +45,8 @@ test track-11 {three edge nets are refused} -body {
     pip::channel_plan {a {0 1} b {0 1} c {0 1}} 1.0 {a b c}
 } -returnCodes error -result {pip::channel_plan: at most two edge nets, got 'a b c'}
 
+test track-12 {an edge net named twice is refused} -body {
+    pip::channel_plan {ck {0 100} q {5 20}} 1.0 {ck ck}
+} -returnCodes error -result {pip::channel_plan: edge net ck is named twice}
+
 cleanupTests

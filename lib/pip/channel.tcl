@@ -46,6 +46,9 @@ proc pip::channel_plan {spans space edges} {
             error "pip::channel_plan: edge net $net has no span"
         }
     }
+    if {[llength $edges] == 2 && [lindex $edges 0] eq [lindex $edges 1]} {
+        error "pip::channel_plan: edge net [lindex $edges 0] is named twice"
+    }
     set others [dict remove $spans {*}$edges]
     set tracks {}
     set offset [expr {[llength $edges] > 0 ? 1 : 0}]
