@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Proves that every transistor of a layout lies in the hole of a closed tap ring of its own type tied to its supply.
+# Checks that every transistor of a layout lies in the hole of a closed tap ring of its own type tied to its supply.
 import argparse
 import os
 import sys
@@ -8,7 +8,8 @@ import tomllib
 import klayout.db as db
 
 # GDS layers, the conducting stack from tap upwards with the text layer of each
-# conductor, and the names of the kit's transistor generators.
+# conductor, the MIM top plate with the via that lands on it, and the names of
+# the kit's transistor generators.
 KITS = {
     "sky130": {
         "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
@@ -20,6 +21,7 @@ KITS = {
             ("via3", (70, 44), None), ("met4", (71, 20), (71, 5)), ("via4", (71, 44), None),
             ("met5", (72, 20), (72, 5)),
         ],
+        "plate": ("capm", (89, 44), "via3"),
         "transistors": ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"),
     },
 }
@@ -51,18 +53,36 @@ def hole_regions(polygon):
 # Connectivity of the stack from tap upwards, with each conductor's labels naming its nets.
 def extract_nets(layout, top, kit):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    conductors = []
+    plate_name, plate_pair, plate_via = kit["plate"]
+    plate = l2n.make_layer(layout.layer(*plate_pair), plate_name)
+    l2n.connect(plate)
+
+    tap = None
+    below = []
     for name, pair, text in kit["stack"]:
         conductor = l2n.make_layer(layout.layer(*pair), name)
-        l2n.connect(conductor)
+        pieces = [(conductor, below)]
+        if name == plate_via:
+            # A via on the MIM top plate stops on it and does not reach the bottom plate
+            # under it. Cut the via layer along the plate edge and join only the part off
+            # the plate to the conductor below.
+            on_plate = conductor & plate
+            off_plate = conductor - plate
+            l2n.register(on_plate, f"{name}_on_{plate_name}")
+            l2n.register(off_plate, f"{name}_off_{plate_name}")
+            pieces = [(on_plate, [plate]), (off_plate, below)]
+        for piece, lower in pieces:
+            l2n.connect(piece)
+            for layer in lower:
+                l2n.connect(layer, piece)
         if text:
             label = l2n.make_text_layer(layout.layer(*text), name + "_label")
             l2n.connect(conductor, label)
-        if conductors:
-            l2n.connect(conductors[-1], conductor)
-        conductors.append(conductor)
+        if tap is None:
+            tap = conductor
+        below = [piece for piece, _ in pieces]
     l2n.extract_netlist()
-    return l2n, conductors[0]
+    return l2n, tap
 
 
 def point_on(polygon):
@@ -118,17 +138,22 @@ def check_cell(path, kit):
                 if layout.cell(index).name.startswith(kit["transistors"])]
     if gates.count() == 0:
         if expected:
-            return top.name, [f"no transistor found, though the layout places {expected[0]}"], None, 0
-        return top.name, [], None, 0
+            return top.name, [f"no transistor found, though the layout places {expected[0]}"], None, 0, []
+        return top.name, [], None, 0, []
 
     # CLOSED RINGS AND THEIR NETS
     nets = extract_nets(layout, top, kit)
     closed = {"p": [], "n": []}
+    listed = []
     for kind in ("p", "n"):
+        found = []
         for polygon in rings[kind].each():
             holes = hole_regions(polygon)
             if holes:
-                closed[kind].append((holes, net_names(polygon, nets)))
+                names = net_names(polygon, nets)
+                closed[kind].append((holes, names))
+                found.append((kind, polygon.bbox().to_dtype(dbu), names))
+        listed += sorted(found, key=lambda ring: (ring[1].bottom, ring[1].left))
 
     problems = []
     least = None
@@ -157,7 +182,13 @@ def check_cell(path, kit):
             continue
         distance = min(enclosure(hole, device) for hole, _ in tied) * dbu
         least = distance if least is None else min(least, distance)
-    return top.name, problems, least, gates.count()
+    return top.name, problems, least, gates.count(), listed
+
+
+def ring_line(cell, ring):
+    kind, box, names = ring
+    found = ", ".join(sorted(names)) or "no label"
+    return f"{cell}: {kind} ring ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) on {found}"
 
 
 def cells_of(config):
@@ -176,6 +207,7 @@ def main():
     parser = argparse.ArgumentParser(description="guard-ring check")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--config", help="signoff configuration whose [library] cells are checked")
+    parser.add_argument("-v", "--verbose", action="store_true", help="list every closed ring with its nets")
     parser.add_argument("layouts", nargs="*", help="GDS files, checked in place of a configuration")
     arguments = parser.parse_args()
     if arguments.kit not in KITS:
@@ -195,11 +227,15 @@ def main():
     failed = 0
     for name, path in targets:
         try:
-            cell, problems, least, count = check_cell(path, kit)
+            cell, problems, least, count, listed = check_cell(path, kit)
         except Broken as error:
-            cell, problems, least, count = name, [str(error)], None, 0
+            cell, problems, least, count, listed = name, [str(error)], None, 0, []
         except Exception as error:
-            cell, problems, least, count = name, [f"the check stopped: {type(error).__name__}: {error}"], None, 0
+            stopped = f"the check stopped: {type(error).__name__}: {error}"
+            cell, problems, least, count, listed = name, [stopped], None, 0, []
+        if arguments.verbose:
+            for ring in listed:
+                print(ring_line(cell, ring))
         if problems:
             failed += 1
             more = f" and {len(problems) - 1} more" if len(problems) > 1 else ""
