@@ -1,6 +1,9 @@
 divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 * signoff supplies the models, {vdd} and the temperature. The deck writes the LO waveforms,
 * and benches/divider_measure.tcl prints phases_ok, order_ok, min_gap_ps and skew_ps from them.
+* A corner run releases RSTB five times and powers up once (row divider_corners). A mismatch
+* sample, where the kit's header sets MC_MM_SWITCH, runs the release of least start-up margin
+* alone (row divider_yield); doc/divider_bench.md gives the choice.
 
 * CLOCK AND RESET
 * The stated maximum clock, 1.6 GHz plus 10 % (doc/lo8_sky130.md).
@@ -8,14 +11,18 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 .param period = {4/fclock}
 .param clockedge = 30p
 * RSTB is released once a run: 10 ps either side of a CKP rise and of a CKP fall, and a
-* quarter period after a rise. A last run holds RSTB high from power-up, every node at 0 V.
-.param trelease = {8.25/fclock}
+* quarter period after a rise, six clock periods after the start, which is at least 1.5
+* periods after the last LO pulse under reset at any corner. A last run holds RSTB high from
+* power-up, every node at 0 V. LO0 comes latest after release 1 at every corner, so a
+* mismatch sample runs that release.
+.param trelease = {6.25/fclock}
 .param powerup = 0
-.param release1 = {8/fclock - 10p}
-.param release2 = {8/fclock + 10p}
-.param release3 = {8.5/fclock - 10p}
-.param release4 = {8.5/fclock + 10p}
-.param release5 = {8.25/fclock}
+.param release1 = {6/fclock - 10p}
+.param release2 = {6/fclock + 10p}
+.param release3 = {6.5/fclock - 10p}
+.param release4 = {6.5/fclock + 10p}
+.param release5 = {6.25/fclock}
+.param mismatch = {MC_MM_SWITCH}
 
 * LOAD, the stated input of the rfcore LO driver
 .param cload = 20f
@@ -23,15 +30,15 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 * MEASUREMENT
 * vswitch lies below the threshold of a mixer switch finger at every corner
 * (benches/probes/switch_threshold.sh), so an overlap shows before a switch conducts.
-* Crossings are interpolated linearly between time points, so the step on the LO edges is
-* held to 2 ps. The window opens five clock periods after the release or power-up: the
-* extracted lo8's first LO0 comes up to 4.5 clock periods after them, which holds the clock
-* buffers, the synchroniser and the recovery from any state (doc/divider_bench.md).
+* Crossings are interpolated linearly between time points. A 15 ps maximum step keeps
+* min_gap_ps and skew_ps within 1 ps of a 2 ps step, and the error control alone, without
+* it, left 2 ps of error at ss_hot (doc/divider_bench.md). The window opens five clock
+* periods after the release or power-up, after the synchroniser and the recovery.
 .param vswitch = 0.6
 .param settle = {trelease + 5/fclock}
 .param periods = 4
 .param stop = {settle + (periods + 1)*period}
-.param maxstep = 2p
+.param maxstep = 15p
 
 vsupply vdd 0 {vdd}
 vckp ckp 0 pulse(0 {vdd} 0 {clockedge} {clockedge} {1/(2*fclock) - clockedge} {1/fclock})
@@ -55,6 +62,7 @@ cload7 lo7 0 {cload}
 .csparam periods = {periods}
 .csparam stop = {stop}
 .csparam maxstep = {maxstep}
+.csparam mismatch = {mismatch}
 
 .csparam release1 = {release1}
 .csparam release2 = {release2}
@@ -65,9 +73,13 @@ cload7 lo7 0 {cload}
 .control
 set num_threads=1
 shell rm -f divider.runs
+set cases = ( 1 2 3 4 5 )
+if mismatch > 0
+  set cases = ( 1 )
+end
 
 * RESET RELEASES
-foreach case 1 2 3 4 5
+foreach case $cases
   let release = release$case
   alterparam trelease = $&release
   reset
@@ -80,15 +92,17 @@ foreach case 1 2 3 4 5
 end
 
 * POWER-UP WITHOUT RESET
-alterparam trelease = 0
-alterparam powerup = 1
-reset
-tran 1p $&stop 0 $&maxstep uic
-.include $ROOT/benches/divider_wave.inc
-shell mv divider.wave powerup.wave
-shell mv divider.window powerup.window
-echo powerup >> divider.runs
-rusage time
+if mismatch = 0
+  alterparam trelease = 0
+  alterparam powerup = 1
+  reset
+  tran 1p $&stop 0 $&maxstep uic
+  .include $ROOT/benches/divider_wave.inc
+  shell mv divider.wave powerup.wave
+  shell mv divider.window powerup.window
+  echo powerup >> divider.runs
+  rusage time
+end
 .endc
 
 .end

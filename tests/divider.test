@@ -118,23 +118,57 @@ test divider-12 {a 1 ps overlap at the threshold reads phases_ok 0} -body {
 
 # BENCH DECK
 # benches/divider.sp on the kit's tt models at 1.8 V with ideal phases in place of lo8, as
-# bench_on_schematic builds it. lo8 does not exist yet, so this holds only the deck, its
-# include and the post script together.
-test divider-13 {the divider bench runs end to end on a stand-in lo8 and reads the stand-in's 20 ps gap} -body {
-    set channel [open [file join $root benches divider.sp]]
+# bench_on_schematic builds it. The drawn lo8 is held by the divider bench under signoff.
+# This test keeps the stand-in of tests/cases/divider/lo8_stand_in.spice, whose gap follows
+# from its sources, so it holds only the deck, its include and the post script together.
+# The bench deck on the stand-in lo8 under a header of the kit's library section; writes it
+# into the scratch folder and returns its path.
+proc divider_stand_in {section} {
+    set channel [open [file join $::root benches divider.sp]]
     set lines [lrange [split [read $channel] \n] 1 end]
     close $channel
-    set text "divider on a stand-in lo8
-.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd = 1.8
-.temp 27
-.include [file join $divider_cases lo8_stand_in.spice]
-[string map [list {$ROOT} $root] [join $lines \n]]"
-    set deck [makeFile $text divider_stand_in.sp]
-    set figures [divider_figures $deck]
-    removeFile divider_stand_in.sp
+    set header ""
+    if {$section ne ""} {
+        set header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n"
+    }
+    append header ".param vdd = 1.8\n.temp 27\n.include [file join $::divider_cases lo8_stand_in.spice]"
+    makeFile "divider on a stand-in lo8\n$header\n[string map [list {$ROOT} $::root] [join $lines \n]]" \
+        divider_stand_in_$section.sp
+}
+
+# Runs a deck in a folder of its own; returns the runs it listed and the phases_ok of each.
+proc divider_listed {deck} {
+    set folder [file join [temporaryDirectory] divider_listed]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        exec timeout 600 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck 2>@1
+        set channel [open [file join $folder divider.runs]]
+        set runs [split [string trim [read $channel]] \n]
+        close $channel
+        set output [exec tclsh [file join $::root benches divider_measure.tcl] $folder 2>@1]
+        return [list $runs [regexp -all -inline {(?n)^phases_ok = \S+$} $output]]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test divider-13 {the divider bench runs end to end on a stand-in lo8 and reads the stand-in's 20 ps gap} -body {
+    set figures [divider_figures [divider_stand_in tt]]
     divider_misses $figures {phases_ok {1 0} order_ok {1 0} min_gap_ps {20 1} skew_ps {0 0.1}}
 } -result {}
+
+test divider-16 {a corner run of the bench deck releases RSTB five times and powers up once} -body {
+    divider_listed [divider_stand_in tt]
+} -result {{release1 release2 release3 release4 release5 powerup} {{phases_ok = 1} {phases_ok = 1} {phases_ok = 1} {phases_ok = 1} {phases_ok = 1} {phases_ok = 1}}}
+
+test divider-17 {a mismatch sample of the bench deck runs release 1 alone} -body {
+    divider_listed [divider_stand_in tt_mm]
+} -result {release1 {{phases_ok = 1}}}
+
+test divider-18 {a header that does not say whether mismatch is on stops the run} -body {
+    list [catch {divider_listed [divider_stand_in ""]} message] [string match *mc_mm_switch* [string tolower $message]]
+} -result {1 1}
 
 # SEVERAL RUNS IN ONE FOLDER
 # The bench deck lists its release and power-up runs in divider.runs; each is measured in turn.

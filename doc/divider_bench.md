@@ -4,19 +4,78 @@ The divider bench clocks lo8 from ideal differential sources at its stated maxim
 
 ## Deck
 
-`benches/divider.sp` instantiates `xdut ckp ckn rstb lo0 ... lo7 vdd 0 lo8`. signoff supplies the models, VDD and the temperature. After `tran` the deck includes `benches/divider_wave.inc`, which writes two files into the run folder: `divider.wave` (time and v(lo0) to v(lo7)) and `divider.window` (period, vswitch, settle, periods). `benches/divider_measure.tcl` then reads them and prints the four figures.
+`benches/divider.sp` instantiates `xdut ckp ckn rstb lo0 ... lo7 vdd 0 lo8`. signoff supplies the models, VDD and the temperature. After each `tran` the deck includes `benches/divider_wave.inc`, which writes two files into the run folder: `divider.wave` (time and v(lo0) to v(lo7)) and `divider.window` (period, vswitch, settle, periods). The deck renames them after the transient and lists the transients in `divider.runs`, and `benches/divider_measure.tcl` then reads each and prints the four figures for each.
 
 | Parameter | Default | Sets |
 |---|---|---|
 | fclock | 1.76 GHz | clock at 4 f_LO, lo8's stated maximum (1.6 GHz plus 10 %) |
 | clockedge | 30 ps | edges of CKP, CKN and RSTB |
-| release1 to release5 | 8 clock periods minus and plus 10 ps, 8.5 periods minus and plus 10 ps, 8.25 periods | RSTB release in each of the five reset runs: 10 ps either side of a CKP rise and of a CKP fall, and a quarter period after a rise |
-| powerup | 0 | 1 in the last run, which holds RSTB high and starts every node at 0 V (`uic`) |
+| release1 to release5 | 6 clock periods minus and plus 10 ps, 6.5 periods minus and plus 10 ps, 6.25 periods | RSTB release in each of the five reset runs: 10 ps either side of a CKP rise and of a CKP fall, and a quarter period after a rise |
+| powerup | 0 | 1 in the power-up run, which holds RSTB high and starts every node at 0 V (`uic`) |
+| mismatch | MC_MM_SWITCH of the kit's header | 1 in a mismatch sample, which runs release 1 alone |
 | cload | 20 fF | load on each LO output |
 | vswitch | 0.6 V | switch threshold |
-| settle | release plus 5 clock periods | earliest start of the window, after the extracted lo8's first LO0 pulse, which comes up to 4.5 clock periods after a release or power-up |
+| settle | release plus 5 clock periods | earliest start of the window |
 | periods | 4 | LO periods in the window |
-| maxstep | 2 ps | largest time step |
+| maxstep | 15 ps | largest time step |
+
+## Corner runs and mismatch samples
+
+The bench is two benches in one deck. The locked rows divider_corners and divider_yield both read `divider.phases_ok`, so both must be the bench named divider, and the deck picks its transients from the kit's header. signoff sets `MC_MM_SWITCH` to 0 at a corner and to 1 in a mismatch sample, and the deck reads it as `mismatch`.
+
+- A corner run (row divider_corners, three corners) releases RSTB five times and powers up once, six transients.
+- A mismatch sample (row divider_yield, 40 samples at tt) runs one transient, release 1 followed by the steady run that the window reads.
+
+A header without `MC_MM_SWITCH` stops the run in ngspice (test divider-18). In steady running every transient of a corner run reads the same order, gap and skew, so the five releases and the power-up differ only in their start-up. We took the first LO0 rise after each release from the 2 ps runs of the earlier bench (release 8 clock periods after the start), in clock periods after the release:
+
+| Corner, 1.62 V | release 1 | release 2 | release 3 | release 4 | release 5 | power-up |
+|---|---|---|---|---|---|---|
+| tt | 4.33 | 4.29 | 3.83 | 3.79 | 4.06 | 4.31 |
+| ss_hot | 5.45 | 5.42 | 4.95 | 4.91 | 5.18 | 4.48 |
+| ff_cold | 4.19 | 4.16 | 3.69 | 3.66 | 3.93 | 4.18 |
+
+Release 1, 10 ps before a CKP rise, brings LO0 last at every corner and leaves the least time before the window opens, so a mismatch sample runs it. The release 6 clock periods after the start gave the same first LO0 within 0.005 clock periods at every corner. The last LO pulse of the ring emptying under reset ends 4.4 clock periods after the start at ss_hot, so the release comes 1.5 periods after it.
+
+At ss_hot the first LO0 after releases 1, 2 and 5 comes after the window has opened. The window then anchors on that first pulse, and its predecessor in the gap check is LO7's last pulse under reset. The first pulse does not wait for LO7 and could rise early, which would shift every later edge against the anchor. Its effect on the figures is small here: the skew of release 1 and of release 3, whose window anchors one period later, differ by 0.04 ps.
+
+## Time step and run length
+
+The earlier bench ran six transients a run at a 2 ps maximum step, about 70 s of analysis each, with the release 8 clock periods after the start. Without a maximum step, the sources' breakpoints and the error control set the step, and one transient took 10 to 20 s, but min_gap_ps moved by 2.1 ps at ss_hot and skew_ps by 1.9 ps at ff_cold. Crossings are interpolated linearly, and a cubic through four points moved them by 0.8 ps at most, so most of that error lies in the waveform itself and not in the interpolation. Single transients of release 1 at ss_hot and ff_cold, with the release 8 clock periods after the start, read:
+
+| Maximum step or option | ss_hot min_gap_ps, skew_ps | ff_cold min_gap_ps, skew_ps | ss_hot, ff_cold accepted steps |
+|---|---|---|---|
+| 2 ps (earlier bench) | 64.436, 33.697 | 36.417, 31.652 | |
+| 10 ps | 64.274, 33.698 | 36.603, 31.302 | 2258, 2262 |
+| 15 ps | 64.065, 33.748 | 36.926, 30.911 | 1666, 1700 |
+| 20 ps | 63.470, 33.633 | 37.111, 30.384 | 1340, 1450 |
+| none (1 ns) | 62.356, 32.913 | 36.334, 29.783 | 1109, 1265 |
+| none, trtol 1 | 63.964, 33.265 | 36.484, 31.538 | 1982, 2687 |
+| none, reltol 1e-4 | 64.174, 33.640 | 36.480, 31.580 | 2228, 3036 |
+| none, chgtol 1e-15 | 63.756, 33.629 | 36.513, 31.532 | 1737, 2221 |
+
+These ran in `ngspice -b` on copies of the deck with the netlist of `signoff run --only pex`, without the kit's `spinit` (signoff's runs select ngspice's hsa compatibility mode), so their figures differ from signoff's by up to 0.34 ps (skew at ff_cold). The 15 ps step was the cheapest of those within 1 ps at both corners, so the deck takes it, and the release moved from 8 to 6 clock periods after the start.
+
+We ran the earlier deck (commit 450b152) and the present one through `signoff sim` at the three corners and in the first five mismatch samples, on the same extraction, the earlier from a copy of the configuration that names its deck (`signoff sim build/compare/old.toml divider --samples 5 -j 8` and `signoff sim signoff/frontend_sky130.toml divider --samples 5 -j 8`). Every transient of both read phases_ok 1 and order_ok 1. The samples compare the earlier bench's release 1 with the present one.
+
+| Run, 1.62 V | min_gap_ps, earlier | min_gap_ps, present | skew_ps, earlier | skew_ps, present |
+|---|---|---|---|---|
+| tt | 54.959 | 54.957 | 34.227 | 33.844 |
+| ss_hot | 64.442 to 64.650 | 64.091 to 64.279 | 33.658 to 33.695 | 33.708 to 33.743 |
+| ff_cold | 36.419 | 36.927 | 31.429 | 30.575 |
+| sample 1 | 54.437 | 54.493 | 35.026 | 34.723 |
+| sample 2 | 54.199 | 54.141 | 31.073 | 30.780 |
+| sample 3 | 53.499 | 53.553 | 33.458 | 33.280 |
+| sample 4 | 54.246 | 54.282 | 34.264 | 34.048 |
+| sample 5 | 55.146 | 55.199 | 36.589 | 36.154 |
+
+The largest moves are 0.51 ps of gap and 0.85 ps of skew, both at ff_cold. The same two commands, each alone on the 8 cores, took 7 min 56 s of wall time and 57.5 CPU minutes for the earlier bench and 1 min 42 s and 5.8 CPU minutes for the present one. A run's analysis time, summed over its transients:
+
+| Bench | Corner run | Mismatch sample |
+|---|---|---|
+| earlier, six transients at 2 ps | 416 to 428 s | 414 to 461 s |
+| present | 70 to 83 s | 15.5 to 19.9 s |
+
+The eight runs shared the machine. With two runs at once, a corner run took 58.7 s at tt and 63.2 s at ss_hot (`signoff sim ... divider --corner tt --samples 2` and `--corner ss_hot --samples 0`). The mismatch sample meets the 60 s that the plan gives a run, and the corner run does not yet under load. Its window is four LO periods, and we kept it so that the rows judge the same stretch of steady running as before.
 
 ## Measurement
 
@@ -54,6 +113,9 @@ The measurement prints no figure and exits with 1 when a file or an LO column is
 | divider-11 | LO3 19 ps longer, 1 ps gap | 1, gap 1 | 1, 1, 1.000, 0.000 |
 | divider-12 | LO3 21 ps longer, 1 ps overlap | 0, gap -1 | 0, 1, -1.000, 0.000 |
 | divider-13 | `benches/divider.sp` at tt and 1.8 V with ideal phases in place of lo8 | 1, 1, 20, 0 | 1, 1, 20.000, 0.000 |
+| divider-16 | the same under the kit's tt section | releases 1 to 5 and the power-up listed, each measured | as expected, phases_ok 1 in each |
+| divider-17 | the same under tt_mm | release 1 alone | as expected |
+| divider-18 | the same without any library section | run fails | ngspice stops on the unknown MC_MM_SWITCH |
 
 The tests allow 1 ps on a gap (0.1 ps for divider-11 and -12) and 0.5 ps on a skew (0.1 ps about zero). Every case read its hand value to the printed 0.001 ps, because the ideal edges are straight and ngspice places time points on their corners. We also broke the measurement six ways in turn (order check off, overlap check off, overlap tolerance of 2 ps, threshold at 0.9 V, skew against LO0 alone, a window half a period short), and each time at least one test failed.
 
@@ -61,14 +123,13 @@ divider-13 shows only that the deck, its include and the post script work togeth
 
 ## Sign-off entry
 
-The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"`. One run of the deck is six transients (five reset releases and the power-up), which the deck lists in `divider.runs`, and the post script measures each in turn and prints the four figures for each. A listed run whose files are missing fails the measurement before anything is printed (test divider-15), and a failing run among good ones shows as its own phases_ok (divider-14). Before lo8 had a layout, `layout = ""` in its `[[cell]]` entry let the rows divider_yield and divider_corners run on the schematic as items divider_yield/schematic and divider_corners/schematic. With the layout in the library the rows hold the extracted lo8. Its first layout failed them; the present one works (`doc/lo8_sky130.md`, Timing of the extracted lo8).
+The bench is in `signoff/frontend_sky130.toml` with `post = "tclsh benches/divider_measure.tcl $SIGNOFF_DIR"`. The post script measures every transient listed in `divider.runs` and prints the four figures for each. A listed run whose files are missing fails the measurement before anything is printed (test divider-15), and a failing run among good ones shows as its own phases_ok (divider-14). The rows hold the extracted lo8 (`doc/lo8_sky130.md`, Timing of the extracted lo8). On the schematic the same deck ran as the items divider_yield/schematic and divider_corners/schematic while lo8 had no layout.
 
-On the schematic, `signoff run signoff/frontend_sky130.toml --only spec` read phases_ok 1 in every transient of the 40 samples at tt and of the three corners, all at 1.62 V. One run at tt (`signoff sim ... divider --corner tt --schematic --samples 0`) read a least gap of 45.8 ps at 0.6 V and a skew of 1.2 ps in all six transients, and took 5.0 to 7.3 s of analysis a transient, 41 s a run. These runs held an earlier schematic (commit 73ff676).
-
-On the extracted lo8 (doc/lo8_sky130.md, Timing of the extracted lo8), `signoff sim signoff/frontend_sky130.toml divider --corner C --samples 0` read phases_ok 1 in the five releases at tt, ss_hot and ff_cold, with least gaps of 54.8, 64.4 and 36.4 ps and skews up to 35.7, 33.7 and 32.4 ps. Its power-up run failed the measurement at every corner while the window opened four clock periods after power-up: the first LO0 came 4.18 to 4.48 clock periods after power-up, with no LO pulse before it and in order after it, and the window anchored on it. In the 40-sample yield run (the first `.ci/run` on commit 8be609d), sample 17 failed the same way in releases 1, 2 and 5: its first LO0 came 2455 ps (4.32 clock periods) after release 1, at the same time for all five releases, and then ran in order. The window of every run now opens five clock periods after the release or power-up. We made this change after seeing these failures. It lengthens the stated start-up time and moves the window by one clock period; it does not touch the phase order or overlap that the rows judge. The extracted netlist is slower to simulate: 50 to 90 s of analysis a transient on a loaded machine, about 8 min a run.
+Earlier windows opened four clock periods after the release or power-up. The first LO0 after power-up came 4.18 to 4.48 clock periods after it, and in mismatch sample 17 of the first clean-clone run 4.32 periods after release 1, so the window anchored on that first pulse, found no LO7 before it and failed the measurement. The window has opened five clock periods after the release or power-up since then. We made that change after seeing these failures, and it does not touch the order and overlap that the rows judge.
 
 ## Not yet covered
 
-- The error of the linear interpolation on lo8's own edges at a 2 ps step is not measured. It should be checked once against a run with a much finer step.
-- The deck releases RSTB at five times a run. The 28-point sweep and the starts from every stored ring state are in lo8's own runs (`doc/lo8_sky130.md`), not in this bench.
+- The figures at 15 ps are held against 2 ps runs, not against a finer step. The error of the 2 ps runs themselves is not measured.
+- The deck releases RSTB at five times a corner run and once a mismatch sample. The 28-point sweep and the starts from every stored ring state are in lo8's own runs (`doc/lo8_sky130.md`), not in this bench.
+- A mismatch sample runs release 1 alone, so a sample whose start-up fails after another release only is not seen.
 - skew_ps averages each phase over the window, so a difference from one period to the next is not in it.
