@@ -13,7 +13,7 @@ slots=4
 mkdir -p "$tmp"
 
 # VARIANTS
-# rc: the configuration as committed (both cores with parasitics = "rc").
+# rc: the configuration as committed (mixcore_s5 with parasitics = "rc").
 # c: the same without those lines (capacitance only). tight: rc with reltol 1e-4.
 # Each also knows rf_max_F_tstep, a copy of rf_max_F without the 1 ns maximum step, so
 # that ngspice limits the step to the tran step as it does by default.
@@ -31,7 +31,7 @@ extra() {
         printf '\n[[bench]]\nname = "%s"\ndeck = "%s/%s.sp"\n' "$b" "$tmp" "$b"
     done
 }
-[ "$(grep -c '^parasitics = "rc"$' "$cfg")" -eq 2 ]
+[ "$(grep -c '^parasitics = "rc"$' "$cfg")" -eq 1 ]
 { cat "$cfg"; extra; } > "$tmp/rc.toml"
 { sed '/^parasitics = "rc"$/d' "$cfg"; extra; } > "$tmp/c.toml"
 { cat "$cfg"; extra; printf '\n[spice]\noptions = "reltol=1e-4"\n'; } > "$tmp/tight.toml"

@@ -29,7 +29,7 @@ In weak inversion a unit's current moves by about 2.7 % for each millivolt betwe
 | DC into the output holders, IP, IN, QP, QN | -957, -7, -2803, 4967 nA | -175, 287, 88, 174 nA | |
 | analysis CPU | 249 s | 231 s | |
 
-The supply drop of the first floorplan cost 4.8 dB of the weights' rejection on I and put up to 5 uA into the holders, far more than the bias loop's own offset. The rows still see some drop, so the rejection moves by up to 2.5 dB either way from the calculated value. The sign-off extracts `gm_s1` with wire resistance for this reason.
+The supply drop of the first floorplan cost 4.8 dB of the weights' rejection on I and put up to 5 uA into the holders, far more than the bias loop's own offset. The rows still see some drop, so the rejection moves by up to 2.5 dB either way from the calculated value. The runs in this note therefore extract `gm_s1` with wire resistance. No row or fault reads the array yet, so the sign-off configuration extracts it with capacitance only, and the runs with resistance need `parasitics = "rc"` added to its `[[cell]]` entry in a copy of the configuration. The rows on rfcore will need the resistance again.
 
 ## The gm_array bench
 

@@ -80,7 +80,7 @@ The BB node sees the source and Rp through the switch only an eighth of the time
 | mixcore_s5 | 27.4 MHz | 19.8 MHz | 37.5 MHz |
 | mixcore_s1 | 9.0 MHz | 5.9 MHz | 13.6 MHz |
 
-These come from `signoff sim signoff/frontend_sky130.toml bb_pole --corner C` on the cores extracted with wire resistance, which adds to the switch path and lowers the pole. Test `pole-1` compares the schematic at tt with the same LTI model, where the pole lies at |Z_B| = ((Rsw + Ra || Rp) || R_sh) / gamma. The schematic reads 36.7 and 11.0 MHz against 38.6 and 11.6 MHz from the model.
+These come from `signoff sim signoff/frontend_sky130.toml bb_pole --corner C` on the cores extracted with wire resistance, which adds to the switch path and lowers the pole. The configuration now extracts `mixcore_s1` with capacitance only, because no row reads it, so the s1 column needs `parasitics = "rc"` in a copy of the configuration to be made again. Test `pole-1` compares the schematic at tt with the same LTI model, where the pole lies at |Z_B| = ((Rsw + Ra || Rp) || R_sh) / gamma. The schematic reads 36.7 and 11.0 MHz against 38.6 and 11.6 MHz from the model.
 
 ## Windows, settling and droop
 
