@@ -8,7 +8,7 @@ MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LARGEST_max = mixcore_s5
 LARGEST_min = mixcore_s1
 
-.PHONY: all sky130 test rings check signoff pending clean
+.PHONY: all sky130 test rings check signoff pending clean check_tests
 
 all: sky130
 
@@ -29,15 +29,35 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The test summary is printed again last, so that it closes the output.
+# Kits with a sign-off configuration of their own
+SIGNOFF_KITS = $(patsubst signoff/frontend_%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/frontend_*.toml)))
+CHECK_PARTS = tests $(addprefix rings_,$(SIGNOFF_KITS)) $(addprefix signoff_,$(SIGNOFF_KITS))
+
+# What CI runs. The tests, the ring checks and every kit's sign-off start at once, so that one
+# kit's drawn checks overlap the other's simulations. Each part leaves its output and exit code
+# in build/check; a part without an exit code has failed. The test summary is printed last.
 check: all
-	@mkdir -p build
-	@tclsh tests/all.tcl 2>&1 | tee build/tests.out; echo $${PIPESTATUS[0]} > build/tests.rc
-	@$(MAKE) --no-print-directory rings KIT=sky130; echo $$? > build/rings.rc
-	@signoff run signoff/frontend_sky130.toml; echo $$? > build/signoff.rc
+	@rm -rf build/check && mkdir -p build/check
+	@$(MAKE) --no-print-directory -j -k $(addprefix check_,$(CHECK_PARTS)); true
+	@for part in $(CHECK_PARTS); do echo "== $$part"; cat build/check/$$part.out 2>/dev/null; done
 	@$(MAKE) --no-print-directory pending
-	@echo "tests: $$(grep -E '^[0-9]+ passed, [0-9]+ failed' build/tests.out | tail -n 1)"
-	@test "$$(cat build/tests.rc)" -eq 0 && test "$$(cat build/rings.rc)" -eq 0 && test "$$(cat build/signoff.rc)" -eq 0
+	@echo "tests: $$(grep -E '^[0-9]+ passed, [0-9]+ failed' build/check/tests.out | tail -n 1)"
+	@status=0; for part in $(CHECK_PARTS); do \
+	    test "$$(cat build/check/$$part.rc 2>/dev/null)" = 0 || { echo "check: $$part failed"; status=1; }; \
+	done; exit $$status
+
+# Each part ends its output with its wall time.
+check_tests:
+	@start=$$(date +%s); tclsh tests/all.tcl > build/check/tests.out 2>&1; echo $$? > build/check/tests.rc; \
+	    echo "wall time: $$(($$(date +%s) - start)) s" >> build/check/tests.out
+
+check_rings_%:
+	@start=$$(date +%s); $(MAKE) --no-print-directory rings KIT=$* > build/check/rings_$*.out 2>&1; echo $$? > build/check/rings_$*.rc; \
+	    echo "wall time: $$(($$(date +%s) - start)) s" >> build/check/rings_$*.out
+
+check_signoff_%:
+	@start=$$(date +%s); signoff run signoff/frontend_$*.toml > build/check/signoff_$*.out 2>&1; echo $$? > build/check/signoff_$*.rc; \
+	    echo "wall time: $$(($$(date +%s) - start)) s" >> build/check/signoff_$*.out
 
 clean:
 	rm -rf build
