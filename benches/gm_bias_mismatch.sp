@@ -20,7 +20,8 @@ xreplica ro vbn vbp supply 0 gm_replica16
 * GM UNITS
 * The kit divides each device's Vth draw by sqrt(l w mult). The common unit's mult is so
 * large that it draws nothing, so it reads only the error that the bias cell gives every
-* unit; the own unit draws as a unit of the array does.
+* unit. The other unit (the _own devices) draws its own mismatch, as a unit of the array
+* does.
 .param no_mismatch = 1e12
 vsupply_unit supply_unit 0 {supply}
 rgate_nmos vbn gate_nmos {gate_resistor}

@@ -11,12 +11,13 @@
 .param gap = 20p
 .param width = {period/8 - gap - edge}
 
-* GM INPUT LOAD, an estimate until the Gm units are drawn
-* 56 fF a Gm unit (10 um nfet and pfet at L 0.5 um, a probe at tt). Two units a weight
-* unit at the largest size: the plan's 5.4 mW of Gm power at ff_cold is about 136 units
-* of 20 uA over 68 weight units. An odd node feeds an a group on I and one on Q (10 weight
-* units), an even node one b group (7) and 3 weight units of dummy gates, so that every
-* node carries the same load. The AC capacitors are taken as large.
+* GM INPUT LOAD
+* 10 weight units a node (an odd node's two a groups, an even node's b group and 3 weight
+* units of dummy gates), two units a weight unit at 56 fF each, 1.12 pF in all. 56 fF is an
+* early probe's unit (10 um nfet and pfet at L 0.5 um, tt). The drawn unit of
+* cells/gm_unit.spice takes 129 fF on the schematic and 177 fF extracted at tt, and NF needs
+* about four units a weight unit. The benches keep 1.12 pF until the mixer core is resized
+* for that load (todo:rule:bb_gm_load).
 .param cgm_unit = 56f
 .param cgm = {2*10*cgm_unit}
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings of the first review of the plan (R1 to R9), the cases of the second review (S1 to S6) and the cases of the third review of the revised plan (T1 to T5) are listed here with the failing case, severity, fix and the test or run that covers each one. A finding whose part is not built yet names the part and the pending row that will cover it. The probe figures below come from the scripts in ``benches/probes/``, run on this machine; each script is named beside its figures.
+The findings of the first review of the plan (R1 to R9), the cases of the second review (S1 to S6) the cases of the third review of the revised plan (T1 to T5) and those of the fourth round, after the first blocks were measured (U1 to U4), are listed here with the failing case, severity, fix and the test or run that covers each one. A finding whose part is not built yet names the part and the pending row that will cover it. The probe figures below come from the scripts in ``benches/probes/``, run on this machine; each script is named beside its figures.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - A transmission-gate divider stage had 3.5 ps of slack at ss_hot.
      - major
      - Faster stages and a stated maximum clock 10 % above 1.6 GHz at ss_hot and VDD minus 10 %.
-     - The stated maximum clock is 1.76 GHz. The first layout of lo8 failed it after extraction: its wiring doubled the stage delays (``doc/lo8_sky130.md``, Timing of the extracted lo8, with three recorded attempts). The present layout was sized for its wiring: four-stage clock chains, larger latches at stages 0, 1, 3 and 5, a token gate whose pfets on the earlier inputs are already on, 8 um phase-gate stacks. Extracted, its slowest stages (0 and 5) settle 5.2 ps before the opposite phase opens at ss_hot and 1.62 V, 46.6 ps at tt (``cell=... bash benches/lo8.sh corners 1.76e9``). The schematic alone works up to 3.31 GHz at ss_hot. The margin at ss_hot is thin, and the LO power is the price (12.9 mW at ff_cold, 1.98 V and 1.6 GHz). S2 notes that a larger switch also loads the divider's gates.
+     - The stated maximum clock is 1.76 GHz. The first layout of lo8 failed it after extraction: its wiring doubled the stage delays (``doc/lo8_sky130.md``, Earlier layouts). The present layout was sized for its wiring: four-stage clock chains, larger latches at stages 0, 1, 3 and 5, a token gate whose pfets on the earlier inputs are already on, 8 um phase-gate stacks. Extracted, its slowest stages (0 and 5) settle 5.2 ps before the opposite phase opens at ss_hot and 1.62 V, 46.6 ps at tt (``cell=... bash benches/lo8.sh corners 1.76e9``). The schematic alone works up to 3.31 GHz at ss_hot. The margin at ss_hot is thin, and the LO power is the price (12.9 mW at ff_cold, 1.98 V and 1.6 GHz). S2 notes that a larger switch also loads the divider's gates.
    * - R9
      - HRR read on I only, and separate yield rows for HRR3 and HRR5.
      - major
@@ -112,3 +112,23 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - major
      - lo8 buffers the clock from VDD at its input, and power_mw adds the mean power delivered by the CKP and CKN sources.
      - lo8 buffers CKP and CKN with four inverters from VDD, so each pin takes 3.3 to 3.5 fF of gate and 6.7 to 7.0 fF with its wiring, extracted (``doc/lo8_sky130.md``). power_mw of the rf benches on mixer8 is not built (``todo:bench:rf_max``); rule carried by ``todo:case:t5_clock_power``.
+   * - U1
+     - An even BB node feeds one output with b units and an odd node I and Q with a units each (7 against 10 at 5:7:5). With 6 pF of BB capacitor and an average 6 pF of Gm load the even poles sit at 19.6 MHz and the odd at 16.4 MHz, which leaves HRR3 and HRR5 of the largest size at 24.3 and 28.3 dB at the 400 MHz read bins with ideal weights and LO. The droop run scales every path alike and cannot take it out.
+     - critical
+     - Every even node holds 2a - b dummy unit inputs that match a unit's input capacitance and coupling over the corners, with any current they draw counted in the power. A check of the project reads the total capacitance of every BB node from the extracted netlist and requires odd and even nodes to agree within 1 %.
+     - Not built. The same effect was seen here first: in ``benches/probes/hrr_window.sp`` 7 against 10 weight units of Gm load cost 9.5 dB of HRR3 in the short window (``doc/mixcore_sky130.md``), so the rf_max benches load every node with the same 1.12 pF. The dummy gates are carried by ``todo:rule:bb_equal_load`` (rfcore), and the check of the extracted node capacitance by ``todo:case:u1_bb_node_capacitance``.
+   * - U2
+     - The budget line for F before the Gm units at ss_hot was met by figures computed without the folding factor 1.053 = 1/sinc^2(pi/8). With it, Rp 78.8 ohm and the layout's 88 ohm switch path give 9.03 dB, F_Gm 2.01 instead of 2.41, and 14.2 mW in all against 12 mW.
+     - major
+     - The folding multiplies the source, Rp and switch terms in the budget and in ``size.tcl``. Rp is the largest that keeps 2 dB of S11 margin, the switch path is held to 80 ohm at ss_hot, clock nets to 40 fF, and IBIAS follows absolute temperature.
+     - Not built. ``size.tcl`` forms F before Gm as 1 + (T/290)(Ra/Rp + Rsw (Ra+Rp)^2/(Ra Rp^2)) without the factor (``size::budget``), so its Gm power reads low. The factor, with a test against a hand value, is carried by ``todo:case:u2_folding``, and the Rp, switch path and Gm load by ``todo:rule:bb_gm_load``.
+   * - U3
+     - NF is read below the baseband pole, about 5 to 10 MHz, where an inverter Gm unit's output noise at ss_hot is still 1.55 times its white level at 6.3 MHz and 1.37 times at 10 MHz. A white density taken away from the offset lets a part at 10.4 to 10.8 dB read a pass, and the trrandom second simulation injects the same density, so it agrees.
+     - major
+     - The Gm density is taken from ``.noise`` at the read offset and the corner, for the tone figure, the trrandom sources and K_n,Gm, and the flicker excess is printed beside nf_db. A test shows that the two densities give figures apart by that excess.
+     - Not built. The gm bench already reads the unit's input-referred noise at 12.5 and 2 MHz at every corner, 7.02 against 9.92 nV/rtHz at tt, with nmos flicker 14 to 26 % of the noise at 12.5 MHz (``doc/gm_sky130.md``). The NF method is carried by ``todo:bench:nf_max`` and the density at the offset by ``todo:case:u3_flicker_offset``.
+   * - U4
+     - The plan's simulation targets summed to more than CI can take. The measured ``.ci/run`` for SKY130 alone took 56 minutes of wall time and 330 CPU minutes on 8 cores, most of it the divider's 43 runs of about 470 s of analysis each, and the target table left out several named runs.
+     - major
+     - Every named run is in the budget table, both kits' sign-offs start together, CI stays within 110 CPU minutes for both kits, and the divider becomes a corner bench and a one-transient mismatch bench.
+     - ``make check`` starts the tests, the ring checks and the sign-off of every kit's configuration at once. The divider bench runs six transients at each corner and one transient a mismatch sample, at a 15 ps maximum step, and ``mixcore_s1`` and ``gm_s1``, which no row reads, are extracted with capacitance only (``doc/divider_bench.md``). The clean-clone run, with the wall time of each part and the analysis time of each bench, is in ``doc/budget.md``. SG13G2 has no configuration yet, so the two-kit figure is not measured.

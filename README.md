@@ -7,7 +7,7 @@ pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and 
 | Command | Does |
 |---|---|
 | `make` | builds every layout, netlist and LEF view into `build/` |
-| `make check` | what CI runs: builds, runs the own tests and the guard-ring check, runs `signoff run signoff/frontend_sky130.toml` and prints `signoff/pending` |
+| `make check` | what CI runs: builds, then starts the project's tests, the guard-ring check of each kit and `signoff run` on each kit's configuration (`signoff/frontend_sky130.toml` today) at once, waits for all, prints their output and `signoff/pending`, and fails when any of them fails |
 | `make rings KIT=sky130` | the guard-ring check on every built cell of the kit (`doc/guard_ring_check.md`) |
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make), stops if a tool that the project calls by name is missing (magic, signoff, ngspice, tclsh, make, bash, timeout, grep, tee, awk, sed), and then calls `make check`.
@@ -17,7 +17,7 @@ pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and 
 These are on the chip machine image and are not installed by the project:
 
 - Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`)
-- ngspice 45, for the benches and the own tests
+- ngspice 45, for the benches and the project's tests
 - a Python 3.11 with KLayout's module, named by `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset), for the guard-ring check
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -26,7 +26,7 @@ These are on the chip machine image and are not installed by the project:
 | Path | Holds |
 |---|---|
 | `lib/pip/` | the package `pip`, one file per primitive, the unit row that `cc_pair` and `mirror` share (`unit_row.tcl`), and the kit adapters `kit_sky130.tcl` and `kit_ihp.tcl` |
-| `lib/pip/blocks/` | the blocks drawn from the primitives, one file each (the mixer core now; lo8, rfcore and mixer8 as they come) |
+| `lib/pip/blocks/` | the blocks drawn from the primitives: the mixer core (`mixcore.tcl`), the Gm unit, replica and array (`gm.tcl`) and their bias (`gm_bias.tcl`), and lo8 (`lo8.tcl`) with its latches (`lo8_latch.tcl`) and gates (`lo8_gates.tcl`). rfcore and mixer8 will follow |
 | `build.tcl` | builds every cell of the kit that Magic has loaded |
 | `size.tcl` | the K constants of the Gm unit from the gm bench, the Gm budget at the limiting corners and the residual HRR of any counts (`tclsh size.tcl -kit sky130`); the LO half is not built |
 | `cells/` | hand-written SPICE schematics of the front-end cells |
@@ -35,6 +35,16 @@ These are on the chip machine image and are not installed by the project:
 | `checks/` | the guard-ring check, in Python with KLayout's module |
 | `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` and `tests/faults/` |
 | `doc/` | design notes |
+
+## Adding a primitive, kit, bench or cell
+
+| New | Goes into |
+|---|---|
+| primitive | `lib/pip/NAME.tcl` with the drawing procedure `pip::NAME` and `pip::NAME_cell`, which writes the views and the netlist under `build/KIT/` (`pip::write_cell` does both). The file joins the list of primitives that `lib/pip/pip.tcl` sources. `lib/pip/pkgIndex.tcl` loads only `pip.tcl` and does not change. A call in `build_all` of `build.tcl` builds each cell, and the procedure gets a row in the Primitives table below. Its tests go into a `.test` file in `tests/`, which `tests/all.tcl` runs |
+| block | `lib/pip/blocks/NAME.tcl`, in the list of blocks that `lib/pip/pip.tcl` sources after the blocks it uses, and otherwise as a primitive |
+| kit | the adapter `lib/pip/kit_KIT.tcl`, with the kit's layers, devices and rules in `::pip::k` and the procedures `layer`, `generator`, `model` and `ring_draw`. The kit's name goes into `pip::use_kit` and its Magic technology into `pip::kit_of_tech` in `lib/pip/pip.tcl`, with tests `kit-1` to `kit-4` in `tests/kit.test`. The `Makefile` needs `MAGICRC_KIT` and a target named after the kit, which `all` must name. `signoff/frontend_KIT.toml` includes the locked `signoff/frontend_KIT.limits.toml` on its first line, and `checks/rings.py` needs the kit in `KITS` |
+| bench | `benches/NAME.sp`, to which signoff adds the models, VDD and the temperature, and a `[[bench]]` entry with `name` and `deck` (and `post` for a measurement script) in `signoff/frontend_KIT.toml`. It gets a row in the Benches table below, and its cost goes into `doc/budget.md` before a row holds it. The rows are the `[[spec]]` entries of the locked limits file, each naming its figure as `BENCH.FIGURE` |
+| cell | the call that draws it in `build.tcl` and its name in `[library] cells` of `signoff/frontend_KIT.toml`, which also puts it in `make rings`. A cell with a hand-written schematic has that schematic in `cells/` and a `[[cell]]` entry with `name` and `schematic` (and `parasitics = "rc"` where wire resistance matters). Any other cell is checked against the netlist that its procedure writes under `build/KIT/spice/` |
 
 ## Primitives
 
@@ -66,7 +76,7 @@ The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two
 
 ## Benches
 
-Benches are plain ngspice decks that signoff runs on the extracted cells at every corner. `signoff sim signoff/frontend_sky130.toml BENCH --corner tt` runs one while designing. Every bench prints its CPU time as ngspice's `Total analysis time (seconds)`. The mixer cores are extracted with wire resistance. `bash benches/cost.sh` measures the cost that `doc/budget.md` gives.
+Benches are plain ngspice decks that signoff runs on the extracted cells at every corner. `signoff sim signoff/frontend_sky130.toml BENCH --corner tt` runs one while designing. Every bench prints its CPU time as ngspice's `Total analysis time (seconds)`. `mixcore_s5` is extracted with wire resistance, because the rf_max rows and the Rp-halved faults read it, and every other cell with capacitance only. `bash benches/cost.sh` measures the cost that `doc/budget.md` gives.
 
 | Bench | Holds | Prints |
 |---|---|---|
@@ -79,6 +89,6 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `gm_array` (no row) | `gm_s1` with ideal IBIAS, BB sources and output holders | DC into each output holder and the largest, supply current and power, gm to I and Q, HRR3 and HRR5 of the weights on I and Q |
 | `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` and `gm_replica16` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
 | `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` and `gm_replica16` under tt_mm, one seed a run | the largest load current of a unit over the samples |
-| `divider` (rows divider_yield, divider_corners) | the extracted `lo8`, 20 fF on every output, at 1.76 GHz: five reset releases and a power-up run | phases_ok, order_ok, min_gap_ps, skew_ps for each, from `benches/divider_measure.tcl` (`doc/divider_bench.md`) |
+| `divider` (rows divider_corners, divider_yield) | the extracted `lo8`, 20 fF on every output, at 1.76 GHz: five reset releases and a power-up run at each corner, and the release with the least start-up margin alone in each mismatch sample | phases_ok, order_ok, min_gap_ps, skew_ps for each, from `benches/divider_measure.tcl` (`doc/divider_bench.md`) |
 | `lo8_schematic` (no row, `bash benches/lo8.sh` with a mode) | the schematic `lo8` with ideal differential clock sources and 20 fF on every output | LO edges at VDD/2 and 0.4 V, stage settling slack, supply current, clock pin capacitance; the driver finds the maximum clock and runs the reset release sweep, the starts without reset and the 48 % and 52 % duty runs (`doc/lo8_sky130.md`) |
 

@@ -63,7 +63,7 @@ These come from the same run. With the earlier 2.5 um unit we also ramped the su
 The deck holds two units on the same VBN, VBP and VDD/2:
 
 - The common unit has mult 1e12, so it draws no mismatch of its own. It reads only the error that the bias cell gives every unit alike, the part that adds up over all units on an output.
-- The own unit draws its own mismatch, as a unit of the array does.
+- The second unit, named own in the deck and in the table below, draws its own mismatch, as a unit of the array does.
 
 Figures are from the run on commit 7c63aca, where the bench holds `gm_bias` and `gm_replica16`. The 20 runs took about 3 minutes of wall time, almost all of it parsing the kit's library.
 
