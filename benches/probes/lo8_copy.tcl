@@ -1,5 +1,5 @@
 # Edited copy of an extracted lo8 netlist, for the timing study of the extracted cell
-# (doc/lo8_sky130.md, Timing of the extracted lo8).
+# (doc/lo8_sky130.md, Earlier layouts).
 #
 #   tclsh benches/probes/lo8_copy.tcl IN OUT ?-capacitance F? ?-multiply {GROUP N ...}? ?-chain 1?
 #

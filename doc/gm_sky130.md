@@ -114,7 +114,7 @@ NF is budgeted at ss_hot and power at ff_cold with the terms of equation 4.7, as
 
     F = 1 + (T/290) (Ra/Rp + Rsw (Ra + Rp)^2 / (Ra Rp^2)) + K_n,Gm / Gm
 
-The Gm that NF 10 dB needs at ss_hot sets the unit count, and since IBIAS is fixed the same count draws the ff_cold current. The replica adds 16 units. The LO power is the plan's estimate of 1.8 mW at 400 MHz, which we have not simulated. The figures come from `tclsh size.tcl -kit sky130 -figures build/size/figures.txt -rsw_ohms R -rp_ohms P`, on the figures of the run above.
+The Gm that NF 10 dB needs at ss_hot sets the unit count, and since IBIAS is fixed the same count draws the ff_cold current. The replica adds 16 units. The LO power is the estimate of 1.8 mW at 400 MHz that the plan gave when these figures were made, which we have not simulated. The plan now allows lo8 2.5 mW and the whole LO path 3.3 mW, and the extracted lo8 alone draws 12.9 mW (`doc/lo8_sky130.md`). The figures come from `tclsh size.tcl -kit sky130 -figures build/size/figures.txt -rsw_ohms R -rp_ohms P`, on the figures of the run above.
 
 | Switch path at ss_hot | F before Gm | F_Gm left at 358 K | Gm needed | Units a weight unit | Gm power | Replica | LO (plan) | Total |
 |---|---|---|---|---|---|---|---|---|
