@@ -1,8 +1,47 @@
 # Simulation budget
 
-The rf_max benches hold the extracted mixer core at the largest size, `mixcore_s5`, with ideal LO pulses from the bench, a 50 ohm source and the same Gm input capacitance of 1.12 pF on every BB node. They print s11_db, s11_re, s11_im and gain_db from a coherent FFT over a window of 20 LO periods that follows a settling time. Until mixer8 exists they are the only benches on an extracted cell, so they are what we can hold against the targets of the architecture plan, section "Simulation budget". The plan's 90 s a run is meant for rf_max on mixer8, which adds lo8, the LO drivers and the Gm units. A run on the core alone therefore gives a floor under that cost, not the cost itself.
+CI runs `.ci/run`, which builds every cell and then starts the project's tests, the ring check and `signoff run signoff/frontend_sky130.toml` at once (`make check`). The architecture plan gives CI 110 CPU minutes for both kits and every row, which is 60 minutes on a 2-core machine. This note holds the measured cost of that run, the cost of each bench that a row or fault runs, and the studies behind the choices of extraction, step and tolerance.
 
-## How the figures were made
+## CI run
+
+`time bash .ci/run` on a clean clone of commit 0f1cb90, with `../shared` beside it read-only, `env -i` and the empty HOME that the script makes, took 10 min 30 s of wall time and 51.1 CPU minutes (49.9 min user, 1.2 min system) on the 8-core Intel Xeon at 2.0 GHz. The CI run of commit 25f2538, before the divider was split, took 56 min 12 s and about 330 CPU minutes.
+
+| Part | Wall time | Note |
+|---|---|---|
+| build (`make`) | about 25 s | the rest of the wall time; `time make` alone took 27.6 s |
+| project's tests | 322 s | 186 tests, alongside the sign-off |
+| ring check | 3 s | 36 cells |
+| sign-off, whole | 606 s | its checks overlap |
+| lock | 0 s | |
+| lef | 22 s | |
+| pex | 90 s | 516 s before, when `gm_s1` took about six minutes of wire-resistance extraction |
+| lvs | 91 s | |
+| drc | 291 s | |
+| spec | 362 s | rf_max and divider runs |
+| faults | 242 s | two patched builds rerun their s11 rows at three corners, the other two rerun the ring check and drc |
+
+Only `mixcore_s5` is extracted with wire resistance, because the rf_max rows and the Rp-halved faults read it. `mixcore_s1` and `gm_s1` are read by no row or fault, so they take capacitance only, like every other cell.
+
+The ngspice analysis time of each bench's runs in the same CI run, summed from the `Total analysis time` lines of the run logs under `build/signoff/frontend_sky130/spec` and `faults`, beside the plan's targets:
+
+| Bench | Runs | Analysis time a run | Total | Plan's target a run |
+|---|---|---|---|---|
+| rf_max_250 | 3 | 59.9 to 64.6 s | 188 s | 60 s (rf_max on mixer8) |
+| rf_max_400 | 3 | 73.5 to 78.9 s | 229 s | 60 s |
+| divider, corner runs | 3 | 82.9 to 93.3 s | 260 s | 60 s |
+| divider, mismatch samples | 40 | 16.9 to 25.4 s | 815 s | 5 s |
+| faults rp_halved_250 and rp_halved_400 | 6 | 42.5 to 61.9 s | 317 s | 30 s |
+| all | 55 | | 1810 s, 30.2 CPU minutes | |
+
+The rest of the 51.1 CPU minutes is Magic's build, extraction and DRC, netgen, KLayout and the tests. The runs shared the machine with the tests and the drawn checks, so the analysis times are those of a loaded machine. The divider's figures before and after the split are in `doc/divider_bench.md`, section Time step and run length.
+
+SKY130 alone takes about half of the 110 CPU minutes, so the second kit has about as much left. Several rows have no bench yet (rf_min, hrr_min, nf_max, stretch), and the plan's estimate for them is larger than what runs today.
+
+## rf_max on the mixer core
+
+The rf_max benches hold the extracted mixer core at the largest size, `mixcore_s5`, with ideal LO pulses from the bench, a 50 ohm source and the same Gm input capacitance of 1.12 pF on every BB node. They print s11_db, s11_re, s11_im and gain_db from a coherent FFT over a window of 20 LO periods that follows a settling time. Until mixer8 exists they are the only benches on an extracted cell, so they are what we can hold against the targets of the architecture plan, section "Simulation budget". The plan's target a run (90 s when these runs were made, 60 s now) is meant for rf_max on mixer8, which adds lo8, the LO drivers and the Gm units. A run on the core alone therefore gives a floor under that cost, not the cost itself.
+
+### How the figures were made
 
 Every figure below comes from `bash benches/cost.sh`, started from the project's root after `make`, on the benches and layout of commit 61450f8. The machine is an 8-core Intel Xeon at 2.0 GHz with ngspice 45. The script runs at most four simulations at once, each with one ngspice thread, and writes its configurations and deck copies to `build/cost`. A run named `NAME` is
 
@@ -25,7 +64,7 @@ CPU is ngspice's "Total analysis time". Accepted and rejected steps are its "Tra
 
 We ran the script twice. Both passes gave the same figures and the same step and iteration counts, except that tight_400_tt took one accepted step, one rejected step and three iterations fewer in the second. CPU times moved by up to 26 % on the rc runs and up to 57 % on the short c runs, and other work shared the machine during both passes. The tables give the second pass, whose output is `build/cost/cost.txt`.
 
-## Netlist
+### Netlist
 
 The counts are taken from `cells.spice` of runs c_250_tt and rc_250_tt by the netlist table of the script. A device is an X line, sorted by its model. A net is any distinct name in a node position of an X, R or C line. The ngspice model of res_high_po_5p73 adds one internal node to each segment, which is not counted.
 
@@ -36,7 +75,7 @@ The counts are taken from `cells.spice` of runs c_250_tt and rc_250_tt by the ne
 
 Of the 72 nfets, 40 are switch fingers and 32 are shorted dummies. With capacitance only, every net is a port.
 
-## Cost per run
+### Cost per run
 
 These are the committed benches as `signoff run` judges them, with rc extraction and the 1 ns maximum step.
 
@@ -51,7 +90,7 @@ These are the committed benches as `signoff run` judges them, with rc extraction
 
 The first pass gave 33.2 to 39.0 s for the same runs. The settling time was 48 ns in both benches, 38 % of the 250 MHz run and 49 % of the 400 MHz run. It has since been raised to 60 ns, seven time constants of the baseband pole at ss_hot with rc extraction (note "Mixer core on SKY130", section Windows, settling and droop), which lengthens the simulated time by 9 % at 250 MHz and 12 % at 400 MHz. The tables were not measured again for it. In a `make check` with 60 ns of settling and eight simulations sharing the machine, the six rf_max runs took 44.3 to 59.7 s of CPU. A step costs 6.5 to 7.2 ms on the rc netlist. The c runs took 4.5 to 7.2 s for 6144 accepted and 255 rejected steps at 250 MHz and about 7219 and 314 at 400 MHz, so 0.6 to 1.0 ms a step. We do not know why the c netlist has rejected steps and the rc netlist none. Each signoff sim spends about 10 s (rc) or 5 s (c) outside ngspice.
 
-## Capacitance-only extraction
+### Capacitance-only extraction
 
 | Bench | Corner | s11_db, c | s11_db, rc | Change | gain_db, c | gain_db, rc | Change |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +118,7 @@ With the via arrays and the wider buses, resistance adds little to Rp. A separat
 
 The best estimate of the real switch path at tt is therefore about 64 ohm, between the two readings above. The rc rows see about 9 ohm too much switch resistance, and we have not measured what that does to s11_db and gain_db.
 
-## Tolerance
+### Tolerance
 
 | Run | s11_db | gain_db | CPU | Accepted steps | Rejected | Iterations |
 |---|---|---|---|---|---|---|
@@ -88,7 +127,7 @@ The best estimate of the real switch path at tt is therefore about 64 ohm, betwe
 
 Against rc_250_tt and rc_400_tt, the tight runs move S11 by at most 0.002 dB and the gain by at most 0.008 dB. They take 66 % more iterations and 1.6 to 1.8 times the CPU over the two passes. So ngspice's default reltol of 1e-3 is enough for these figures on the rc netlist as well.
 
-## Maximum step
+### Maximum step
 
 The committed tran line has a maximum step of 1 ns. Without it ngspice limits the step to the tran step, window/8192, which is 9.8 ps at 250 MHz and 6.1 ps at 400 MHz.
 
@@ -101,7 +140,7 @@ Against rc_250_tt and rc_400_tt, the 1 ns limit cuts the accepted steps by 2.7 a
 
 The longest interval between the breakpoints of the eight LO sources is the flat top of a pulse, 440 ps at 250 MHz and 252.5 ps at 400 MHz. A limit of 1 ns is longer than any of them, so the LO edges and the error control set the step, as the plan's second lever asks.
 
-## Faults
+### Faults
 
 `signoff run --only faults` builds a patched copy for each of rp_halved_250 and rp_halved_400 and reruns its s11 row at all three corners. It also runs both rows once on the clean copy. That is 12 rf_max runs on rc with the 1 ns step.
 
@@ -112,7 +151,7 @@ The longest interval between the breakpoints of the eight LO sources is the flat
 | clean copy, s11_250 and s11_400 | 6 | 261.2 s |
 | All | 12 | 532.9 s |
 
-signoff reported 240 s for the check on four cores (220 s and 475.9 s of CPU in the first pass). With the guard-ring and spacing faults added (a rebuild with the ring check, and a rebuild with DRC of every cell), `signoff run signoff/frontend_sky130.toml --only faults` took 294 s for the four faults, with other runs sharing the machine. Each patched build took about 2 s. The plan counts one run at tt a fault, but rp_halved_250 reads -10.35 dB at tt and is caught only at ff_cold, so its row cannot drop to tt.
+signoff reported 240 s for the check on four cores (220 s and 475.9 s of CPU in the first pass). With the guard-ring and spacing faults added (a rebuild with the ring check, and a rebuild with DRC of every cell), `signoff run signoff/frontend_sky130.toml --only faults` took 294 s for the four faults, with other runs sharing the machine. Each patched build took about 2 s. In the CI run of commit 0f1cb90 the check ran only the six patched runs, and no clean copy of the rows. The plan counts one run at tt a fault, but rp_halved_250 reads -10.35 dB at tt and is caught only at ff_cold, so its row cannot drop to tt.
 
 ## Gm unit
 
@@ -132,24 +171,43 @@ The gm_array bench holds the extracted `gm_s1` (1408 devices) and runs one opera
 
 ## Divider
 
-One run of the divider bench holds the schematic of lo8 and runs six transients of about 24 clock periods each at a 2 ps maximum step (five reset releases and a power-up). At tt and 1.62 V a transient took 5.0 to 7.3 s of analysis and a run 41 s (`signoff sim signoff/frontend_sky130.toml divider --corner tt --schematic --samples 0`). The two divider rows make 43 runs, about 29 CPU minutes, against the plan's 43 runs of 15 s. `signoff run --only spec` with every row took 5 min 27 s of wall time on 8 CPUs. On the extracted lo8 a run takes about 55 s of wall time, and `signoff run --only spec` took 5 min 45 s of wall time and 39 CPU minutes, with every divider run failing its measurement.
+Before the split, one run of the divider bench held six transients of about 24 clock periods at a 2 ps maximum step (five reset releases and a power-up), and the two divider rows made 43 runs. On the extracted lo8 a transient took 64 to 94 s of analysis in CI and a run about 470 s, and the 43 runs filled most of the 48-minute spec check of the CI run of commit 25f2538.
+
+A corner run now holds the same six transients at a 15 ps maximum step, and a mismatch sample one transient. The comparison at three corners and five samples, and the choice of step, are in `doc/divider_bench.md`.
+
+| Divider run | Before | After, alone with 7 others | After, in CI |
+|---|---|---|---|
+| corner run | 416 to 428 s | 70 to 83 s | 83 to 93 s |
+| mismatch sample | 414 to 461 s | 15.5 to 19.9 s | 16.9 to 25.4 s |
+
+The "before" and middle columns come from `signoff sim` of the earlier and present decks at three corners and five samples, eight runs at a time (`doc/divider_bench.md`). A mismatch sample meets the 60 s that the issue set for a run. A corner run does not under load. It keeps the four-period window, and 15 ps is the largest step that held the figures within 1 ps.
 
 ## Against the plan
 
-| Plan item | Target | Measured on mixcore_s5 | Verdict |
-|---|---|---|---|
-| rf_max CPU a run, rc, 1 ns maximum step | 90 s | 33.2 to 48.1 s over both passes | met |
-| six rf_max runs of one kit (6 of the 12 rf_max and hrr_min runs at 90 s) | 9 CPU minutes | 3.7 and 4.4 min | met |
-| capacitance-only extraction | only where resistance moves no figure by more than 0.1 dB | up to 1.74 dB on S11 and 0.75 dB on gain | not allowed for rf_max, and the benches use rc |
-| no global maximum step | the LO edges set the step | 1 ns, longer than any interval between LO breakpoints | met |
-| relaxed tolerances checked once against a tight run | | at most 0.008 dB on rc | met |
-| faults, 8 runs at 90 s | 12 CPU minutes | 7.9 and 8.9 min for 2 faults in 12 runs | met so far, broken if the other six cost the same |
+The plan's table of costs for one kit, with every lever applied, against the CI run of commit 0f1cb90:
 
-The rest of the plan's table was not measured, because rf_min, hrr_min, nf_max, the divider and the stretch rows have no bench yet and SG13G2 has no cells. The core alone already takes about half of the 90 s a run, so rf_max on mixer8 with rc extraction may well break it.
+| Plan item, one kit | Target | Measured on SKY130 | Verdict |
+|---|---|---|---|
+| rf_max and hrr_min on mixer8, 12 runs at 60 s | 12 CPU minutes | 6 rf_max runs on `mixcore_s5` alone, 60 to 79 s each, 7.0 CPU minutes | over 60 s a run on the core alone; mixer8 and hrr_min not built |
+| divider corner bench, 6 runs at 60 s | 6 CPU minutes | 3 runs at one size, 83 to 93 s each, 4.3 CPU minutes | over 60 s a run |
+| divider mismatch bench, 80 runs at 5 s | 7 CPU minutes | 40 runs at one size, 17 to 25 s each, 13.6 CPU minutes | over 5 s a run |
+| faults, 20 runs at 30 s | 10 CPU minutes | 6 runs at 42 to 62 s, 5.3 CPU minutes | over 30 s a run |
+| drawn checks, extraction, build and tests | 15 CPU minutes | about 21 CPU minutes (51.1 less 30.2 of ngspice) | over |
+| rf_min, droop runs, nf_max, stretch rows | 60 CPU minutes | not built | |
+| all | 100 CPU minutes | 51.1 CPU minutes without the rows not built | |
+
+Every run that is built costs more than its target, so the total would pass 100 CPU minutes a kit once the missing rows run at today's costs. The levers that were checked on rf_max hold:
+
+| Lever | Rule | Measured | Verdict |
+|---|---|---|---|
+| capacitance-only extraction | only where resistance moves no figure by more than 0.1 dB | up to 1.74 dB on S11 and 0.75 dB on gain on `mixcore_s5` | not allowed for rf_max, which uses rc |
+| no global maximum step | the sources' breakpoints and the error control set the step | rf_max: 1 ns, longer than any interval between LO breakpoints; divider: 15 ps, because the error control alone moved min_gap_ps by 2.1 ps | met on rf_max, not on the divider |
+| relaxed tolerances checked once against a tight run | | rf_max: at most 0.008 dB against reltol 1e-4 | met |
 
 ## Proposals
 
 - Keep rc extraction, the 1 ns maximum step and ngspice's default reltol for rf_max.
 - Measure what the 9 ohm counted twice in the switch path does to s11_db and gain_db before the rc figures are taken as the real ones.
-- Count every fault at three corners, plus a clean run of its row, when the plan's fault budget is revisited. If each of eight faults holds its own row, they need about 30 to 40 CPU minutes at the cost measured here.
-- Measure again on mixer8 when it exists, since this table holds only the core.
+- Count every fault at three corners when the plan's fault budget is revisited. The two Rp-halved faults cost 5.3 CPU minutes, so eight faults that each hold a row of the same cost need about 20.
+- Measure again on mixer8 when it exists, since rf_max holds only the core today.
+- Measure SG13G2's runs before its benches join the sign-off, since SKY130 alone takes about half of the 110 CPU minutes.
