@@ -4,7 +4,7 @@ CI runs `.ci/run`, which builds every cell and then starts the project's tests, 
 
 ## CI run
 
-`time bash .ci/run` on a clean clone of commit 0f1cb90, with `../shared` beside it read-only, `env -i` and the empty HOME that the script makes, took 10 min 30 s of wall time and 51.1 CPU minutes (49.9 min user, 1.2 min system) on the 8-core Intel Xeon at 2.0 GHz. The CI run of commit 25f2538, before the divider was split, took 56 min 12 s and about 330 CPU minutes.
+`time bash .ci/run` on a clean clone of commit 0f1cb90, with `../shared` beside it read-only, `env -i` and the empty HOME that the script makes, took 10 min 30 s of wall time and 51.1 CPU minutes (49.9 min user, 1.2 min system) on the 8-core Intel Xeon at 2.0 GHz. A second clean-clone run of commit c555744, which differs only in this note, took 7 min 56 s and 41.3 CPU minutes, with the tests in 242 s and the sign-off in 456 s. The two runs show how much the shared machine moves the figures. The CI run of commit 25f2538, before the divider was split, took 56 min 12 s and about 330 CPU minutes. The tables below are of the first run, with the second run's range in the notes.
 
 | Part | Wall time | Note |
 |---|---|---|
@@ -26,10 +26,10 @@ The ngspice analysis time of each bench's runs in the same CI run, summed from t
 
 | Bench | Runs | Analysis time a run | Total | Plan's target a run |
 |---|---|---|---|---|
-| rf_max_250 | 3 | 59.9 to 64.6 s | 188 s | 60 s (rf_max on mixer8) |
-| rf_max_400 | 3 | 73.5 to 78.9 s | 229 s | 60 s |
-| divider, corner runs | 3 | 82.9 to 93.3 s | 260 s | 60 s |
-| divider, mismatch samples | 40 | 16.9 to 25.4 s | 815 s | 5 s |
+| rf_max_250 | 3 | 59.9 to 64.6 s (second run 51.5 to 53.9 s) | 188 s | 60 s (rf_max on mixer8) |
+| rf_max_400 | 3 | 73.5 to 78.9 s (62.4 to 69.0 s) | 229 s | 60 s |
+| divider, corner runs | 3 | 82.9 to 93.3 s (49.0 to 57.8 s) | 260 s | 60 s |
+| divider, mismatch samples | 40 | 16.9 to 25.4 s (10.9 to 20.1 s) | 815 s (633 s) | 5 s |
 | faults rp_halved_250 and rp_halved_400 | 6 | 42.5 to 61.9 s | 317 s | 30 s |
 | all | 55 | | 1810 s, 30.2 CPU minutes | |
 
@@ -177,10 +177,10 @@ A corner run now holds the same six transients at a 15 ps maximum step, and a mi
 
 | Divider run | Before | After, alone with 7 others | After, in CI |
 |---|---|---|---|
-| corner run | 416 to 428 s | 70 to 83 s | 83 to 93 s |
-| mismatch sample | 414 to 461 s | 15.5 to 19.9 s | 16.9 to 25.4 s |
+| corner run | 416 to 428 s | 70 to 83 s | 83 to 93 s, and 49 to 58 s in the second run |
+| mismatch sample | 414 to 461 s | 15.5 to 19.9 s | 16.9 to 25.4 s, and 10.9 to 20.1 s |
 
-The "before" and middle columns come from `signoff sim` of the earlier and present decks at three corners and five samples, eight runs at a time (`doc/divider_bench.md`). A mismatch sample meets the 60 s that the issue set for a run. A corner run does not under load. It keeps the four-period window, and 15 ps is the largest step that held the figures within 1 ps.
+The "before" and middle columns come from `signoff sim` of the earlier and present decks at three corners and five samples, eight runs at a time (`doc/divider_bench.md`). A mismatch sample meets the 60 s that the plan gives a run. A corner run met it in the second CI run and not in the first, so it has no margin on a loaded machine. It keeps the four-period window, and 15 ps is the largest step that held the figures within 1 ps.
 
 ## Against the plan
 
