@@ -69,12 +69,16 @@ proc pip::channel_plan {spans space edges} {
 # the cell's drawing proc returned (ports, bottom), nets maps each port to a net of the row.
 # Supplies run the whole width on wide tracks at the channel's foot; every other net takes a
 # track of its own span, the edge nets as pip::channel_plan places them. Nets in pins are
-# labelled on their tracks as ports, in that order.
-proc pip::channel_row {items supplies pins {edges {}}} {
-    set gap [rule row_gap]
-    set width [rule track_w]
-    set space [rule track_s]
-    set supply_w [rule supply_track_w]
+# labelled on their tracks as ports, in that order. sizes gives the space between cells (gap),
+# the track width, space and overhang past the outer drops (track_w, track_s, track_end), the
+# top track's depth under the row (margin) and the supply track width (supply_w).
+proc pip::channel_row {items sizes supplies pins {edges {}}} {
+    set gap [dict get $sizes gap]
+    set width [dict get $sizes track_w]
+    set space [dict get $sizes track_s]
+    set overhang [dict get $sizes track_end]
+    set supply_w [dict get $sizes supply_w]
+    set drop_half [expr {[rule wire_w] / 2.0}]
 
     # PLACEMENT: bottoms level at y = 0, left to right
     set x 0.0
@@ -108,15 +112,15 @@ proc pip::channel_row {items supplies pins {edges {}}} {
             dict set spans $net [list $dx $dx]
         }
     }
-    set tracks [channel_plan $spans [expr {$space + $width + 1.0}] $edges]
+    set tracks [channel_plan $spans [expr {$space + $width + 2 * $overhang}] $edges]
     set count [expr {[llength [lsort -unique [dict values $tracks]]]}]
     set pitch [expr {$width + $space}]
-    set top [expr {-[rule track_margin]}]
+    set top [expr {-[dict get $sizes margin]}]
     dict for {net track} $tracks {
         set y [grid [expr {$top - $width / 2.0 - $track * $pitch}]]
         dict set track_y $net $y
         lassign [dict get $spans $net] x1 x2
-        paint m3 [expr {$x1 - 0.5}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.5}] [expr {$y + $width / 2.0}]
+        paint m3 [expr {$x1 - $overhang}] [expr {$y - $width / 2.0}] [expr {$x2 + $overhang}] [expr {$y + $width / 2.0}]
     }
     set y [expr {$top - $count * $pitch - $space}]
     foreach net $supplies {
@@ -129,7 +133,7 @@ proc pip::channel_row {items supplies pins {edges {}}} {
     # DROPS: each port's stub down to its track
     foreach drop $drops {
         lassign $drop net dx from
-        paint m4 [expr {$dx - 0.3}] [dict get $track_y $net] [expr {$dx + 0.3}] $from
+        paint m4 [expr {$dx - $drop_half}] [dict get $track_y $net] [expr {$dx + $drop_half}] $from
         via_stack m3 m4 $dx [dict get $track_y $net]
     }
 
@@ -138,7 +142,7 @@ proc pip::channel_row {items supplies pins {edges {}}} {
     foreach net $pins {
         incr index
         set ty [dict get $track_y $net]
-        set px [expr {[dict exists $spans $net] ? [lindex [dict get $spans $net] 0] - 0.5 : 0}]
+        set px [expr {[dict exists $spans $net] ? [lindex [dict get $spans $net] 0] - $overhang : 0}]
         label $net m3 $px [expr {$ty - 0.2}] [expr {$px + 0.4}] [expr {$ty + 0.2}] $index
     }
     return [dict create tracks $tracks track_y $track_y right $right]

@@ -13,7 +13,8 @@ proc pip::ring_geometry {width height} {
 # Outer edge of the ring, for the parent's floorplan.
 proc pip::ring_outline {type width height} {
     lassign [ring_geometry $width $height] x1 y1 x2 y2
-    set grow [expr {$type eq "n" ? [rule nwell_w] / 2.0 : 0.115}]
+    set widest [expr {$type eq "n" ? "nwell_w" : "ring_m1_w"}]
+    set grow [expr {[rule $widest] / 2.0}]
     return [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
 }
 
@@ -67,7 +68,7 @@ proc pip::guard_ring_cell {args} {
     label VSS m1 [expr {$mid - 0.1}] [expr {$y1 - 0.1}] [expr {$mid + 0.1}] [expr {$y1 + 0.1}] 4
     if {$type eq "n"} {
         # the n well keeps its spacing to the p tap
-        set gap [expr {[rule nwell_w] / 2.0 + 0.4}]
+        set gap [expr {[rule nwell_w] / 2.0 + [rule ring_space]}]
         set width [expr {$x2 - $x1 + 2 * $gap}]
         set height [expr {$y2 - $y1 + 2 * $gap}]
         set ring [guard_ring -type n -width $width -height $height -name ${name}_ring]

@@ -30,28 +30,63 @@ namespace eval ::pip::k {
         ring_w          0.29
         ring_gap        0.60
         nwell_w         0.84
+        via_edge        0.10
+    }
+
+    # via1 to via4 are the least vias that Magic draws, a cut with its metal enclosures. A stack
+    # draws every via at least stack_via square and grows both metals stack_enc round it, so
+    # that a lone pad of 0.52 um clears the 0.24 um2 area of metals 3 and 4. Risers and drops
+    # on metals 2 to 4 are wire_w wide.
+    array set rule {
         via1            0.26
         via2            0.28
         via3            0.32
         via4            1.18
-        via_edge        0.10
+        stack_via       0.40
+        stack_enc       0.06
+        wire_w          0.60
     }
 
-    # Unit rows of cc_pair and mirror: metal 2 strap bands across the fingers, the gate bars
-    # with their contacts, and the margin that the ring keeps from the drawn row. Metal 1 and 2
-    # run via1_end past a band's via1 so that the cuts keep 0.085 um at their ends.
+    # Gate bars of switch_array, fet_row and the unit rows. The generator's gate pads reach
+    # gate_pad past the diffusion edge. A bar is poly_bar high, a poly contact with poly_enc of
+    # poly on each side, and its metal 1 is at least gate_m1 long (0.40 by 0.23 um clears met1.6).
+    array set rule {
+        gate_pad        0.44
+        polycont        0.17
+        poly_enc        0.08
+        poly_bar        0.33
+        bar_end         0.08
+        gate_m1         0.40
+    }
+
+    # Metal 2 strap bands across the fingers of a unit row (cc_pair, mirror), metal 1 round the
+    # contacts, and the margin that a ring keeps from the row it encloses. Metal 1 and 2 run
+    # via1_end past a band's via1 so that the cuts keep 0.085 um at their ends.
     array set rule {
         strap_inset     0.10
         strap_gap       0.20
         via1_end        0.03
-        m2_wide         3.0
-        m2_wide_s       0.28
-        poly_bar        0.33
-        bar_end         0.08
         m1_enc          0.03
         m1_end          0.06
         m1_area         0.083
         ring_margin     0.10
+    }
+
+    # Metal wider than m2_wide keeps m2_wide_s on metal 2, and m3_wide_s or m4_wide_s on metals
+    # 3 and 4 (met2.3b, met3.3d, met4.5b)
+    array set rule {
+        m2_wide         3.0
+        m2_wide_s       0.28
+        m3_wide_s       0.40
+        m4_wide_s       0.40
+    }
+
+    # Ring metal 1, its widest layer, which also bounds a p ring's outline. Rows of fets in one
+    # ring keep row_space between them, and a p ring keeps ring_space from an n well.
+    array set rule {
+        ring_m1_w       0.23
+        row_space       0.30
+        ring_space      0.40
     }
 
     # res_high_po_5p73 at tt and 27 C: both heads lumped into one element. Lengths move in
@@ -70,40 +105,14 @@ namespace eval ::pip::k {
         res_space       0.48
     }
 
-    # Rows of logic cells over a channel: space between cells, metal 3 tracks and supply tracks
-    array set rule {
-        row_gap         1.3
-        track_w         0.6
-        track_s         0.4
-        track_margin    1.0
-        supply_track_w  3.0
-    }
-
-    # xhigh_po segments at the kit's one width, the space between Gm parts, and the space that
-    # unrelated metal 3 keeps from a MIM capacitor (capm.11 asks 1.34 um)
+    # xhigh_po segments at the kit's one width, and the space that unrelated metal 3 keeps from a
+    # MIM capacitor (capm.11 asks 1.34 um)
     array set rule {
         xres_w          0.35
         xres_space      0.48
         xres_lmin       0.5
         xres_lmax       60.0
-        gm_gap          3.0
         capm_m3         2.0
-    }
-
-    # lo8 latch rows: fet pitch, metal 2 track pitch, space between spans on one track, track
-    # centres from the diffusion or gate pad, and the n well kept from the p ring below
-    array set rule {
-        lo8_pitch       1.1
-        lo8_track_pitch 0.6
-        lo8_track_s     0.3
-        lo8_track_gap   0.55
-        lo8_well_gap    0.4
-    }
-
-    # Rows of fets in one ring, and the space between a p ring and an n well
-    array set rule {
-        row_space       0.30
-        ring_space      0.40
     }
 
     # high_po segments at 0.69 um, for matched chains
@@ -139,7 +148,7 @@ proc ::pip::k::ring_draw {type x1 y1 x2 y2} {
     set diff [expr {$type eq "p" ? "psd" : "nsd"}]
     set cont [expr {$type eq "p" ? "psc" : "nsc"}]
     set half 0.085
-    set m1half 0.115
+    set m1half [expr {[::pip::rule ring_m1_w] / 2.0}]
     set inset 0.30
     magic::tech unlock *
     set sides [list \

@@ -258,6 +258,15 @@ proc pip::write_cell {info ports} {
     return $info
 }
 
+# Half side of one via of a stack, and of the metal pad round it
+proc pip::stack_half {cut} {
+    return [expr {max([rule stack_via], [rule $cut]) / 2.0}]
+}
+
+proc pip::stack_pad {cut} {
+    return [expr {[stack_half $cut] + [rule stack_enc]}]
+}
+
 # Via stack between two metals, centred on (x, y), with each metal grown round it.
 proc pip::via_stack {from to x y} {
     set order {m1 m2 m3 m4 m5}
@@ -265,16 +274,18 @@ proc pip::via_stack {from to x y} {
     set last [lsearch $order $to]
     for {set i $first} {$i < $last} {incr i} {
         set cut via[expr {$i + 1}]
-        set half [expr {max(0.2, [rule $cut] / 2.0)}]
-        set grown [expr {$half + 0.06}]
+        set half [stack_half $cut]
+        set grown [stack_pad $cut]
         paint [lindex $order $i] [expr {$x - $grown}] [expr {$y - $grown}] [expr {$x + $grown}] [expr {$y + $grown}]
         paint [lindex $order [expr {$i + 1}]] [expr {$x - $grown}] [expr {$y - $grown}] [expr {$x + $grown}] [expr {$y + $grown}]
         paint $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
-# Via stack at (x, y), then a vertical run on the upper metal to y = end.
-proc pip::riser {from to x y end {half 0.3}} {
+# Via stack at (x, y), then a vertical run on the upper metal to y = end, wire_w wide unless
+# a half width is given.
+proc pip::riser {from to x y end {half ""}} {
+    if {$half eq ""} {set half [expr {[rule wire_w] / 2.0}]}
     via_stack $from $to $x $y
     paint $to [expr {$x - $half}] [expr {min($y, $end)}] [expr {$x + $half}] [expr {max($y, $end)}]
 }

@@ -165,7 +165,7 @@ proc pip::res_array {args} {
     }
 
     # vias under the terminals; an xhigh_po head is too narrow for a cut, so it takes a stack
-    set inset 0.10
+    set inset [rule via_edge]
     dict for {net box} $terminals {
         lassign $box tx1 ty1 tx2 ty2
         foreach pad $pads {

@@ -42,14 +42,16 @@ proc pip::gate_bar {fingers from to edge near far} {
         set x2 [expr {max($x2, $fx2)}]
     }
     set centre [expr {($x1 + $x2) / 2.0}]
-    set x1 [expr {min($x1, $centre - 0.165)}]
-    set x2 [expr {max($x2, $centre + 0.165)}]
+    set least [expr {[rule poly_bar] / 2.0}]
+    set x1 [expr {min($x1, $centre - $least)}]
+    set x2 [expr {max($x2, $centre + $least)}]
     paint poly $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
-    set c1 [expr {$near + $sign * 0.08}]
-    set c2 [expr {$c1 + $sign * 0.17}]
+    set enclosure [rule poly_enc]
+    set c1 [expr {$near + $sign * $enclosure}]
+    set c2 [expr {$c1 + $sign * [rule polycont]}]
     set cy1 [expr {min($c1, $c2)}]
     set cy2 [expr {max($c1, $c2)}]
-    paint polycont [expr {$x1 + 0.08}] $cy1 [expr {$x2 - 0.08}] $cy2
+    paint polycont [expr {$x1 + $enclosure}] $cy1 [expr {$x2 - $enclosure}] $cy2
     paint li $x1 $cy1 $x2 $cy2
     return [list $x1 $cy1 $x2 $cy2]
 }
@@ -57,12 +59,18 @@ proc pip::gate_bar {fingers from to edge near far} {
 # Contacted gate bar above the top pad row over fingers from..to, with its metal 1.
 proc pip::fet_gate {fingers from to half padtop} {
     set barlow [expr {$padtop + [rule poly_s]}]
-    lassign [gate_bar $fingers $from $to $half $barlow [expr {$barlow + 0.33}]] ax1 cy1 ax2 cy2
+    lassign [gate_bar $fingers $from $to $half $barlow [expr {$barlow + [rule poly_bar]}]] ax1 cy1 ax2 cy2
     set centre [expr {($ax1 + $ax2) / 2.0}]
-    paint mcon [expr {$ax1 + 0.08}] $cy1 [expr {$ax2 - 0.08}] $cy2
-    set gx1 [expr {min($ax1 + 0.02, $centre - 0.20)}]
-    set gx2 [expr {max($ax2 - 0.02, $centre + 0.20)}]
-    set gate [list $gx1 [expr {$cy1 - 0.03}] $gx2 [expr {$cy2 + 0.03}]]
+    set end [rule bar_end]
+    paint mcon [expr {$ax1 + $end}] $cy1 [expr {$ax2 - $end}] $cy2
+
+    # metal 1 reaches m1_end past the mcon, and at least gate_m1 along the bar
+    set inset [expr {$end - [rule m1_end]}]
+    set least [expr {[rule gate_m1] / 2.0}]
+    set gx1 [expr {min($ax1 + $inset, $centre - $least)}]
+    set gx2 [expr {max($ax2 - $inset, $centre + $least)}]
+    set enclosure [rule m1_enc]
+    set gate [list $gx1 [expr {$cy1 - $enclosure}] $gx2 [expr {$cy2 + $enclosure}]]
     paint m1 {*}$gate
     return [dict create gate $gate x1 $ax1 x2 $ax2]
 }
@@ -72,7 +80,10 @@ proc pip::fet_gate {fingers from to half padtop} {
 # wide-metal space between them.
 proc pip::fet_straps {strips half units dummies} {
     set grow [rule via1_end]
-    set inset [expr {$half - 0.2 > [rule m2_wide] ? [rule m2_wide_s] / 2.0 + $grow : 0.10}]
+    set inset [rule strap_inset]
+    if {$half - 2 * $inset > [rule m2_wide]} {
+        set inset [expr {[rule m2_wide_s] / 2.0 + $grow}]
+    }
     set spans [dict create A [list $inset [expr {$half - $inset}]] B [list [expr {-$half + $inset}] [expr {-$inset}]]]
 
     # A lone finger below switch_wmin has its two straps side by side at full height, since
@@ -82,15 +93,16 @@ proc pip::fet_straps {strips half units dummies} {
         set spans [dict create A $span B $span]
     }
     set reach [dict create A {1e9 -1e9} B {1e9 -1e9}]
+    set via [expr {[rule via1] / 2.0}]
     for {set s 0} {$s <= $units + 2 * $dummies} {incr s} {
         set net [strip_net $s $units $dummies]
         lassign [lindex $strips $s] sx1 sy1 sx2 sy2
         set cx [expr {($sx1 + $sx2) / 2.0}]
         lassign [dict get $spans $net] y1 y2
-        paint via1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
-        paint m1 [expr {$cx - 0.13}] [expr {$y1 - $grow}] [expr {$cx + 0.13}] [expr {$y2 + $grow}]
+        paint via1 [expr {$cx - $via}] $y1 [expr {$cx + $via}] $y2
+        paint m1 [expr {$cx - $via}] [expr {$y1 - $grow}] [expr {$cx + $via}] [expr {$y2 + $grow}]
         lassign [dict get $reach $net] r1 r2
-        dict set reach $net [list [expr {min($r1, $cx - 0.13)}] [expr {max($r2, $cx + 0.13)}]]
+        dict set reach $net [list [expr {min($r1, $cx - $via)}] [expr {max($r2, $cx + $via)}]]
     }
     set straps {}
     foreach net {A B} {
@@ -117,7 +129,7 @@ proc pip::switch_array {args} {
     set fingers [lsort -real -index 0 [dict get $shapes nmos]]
     set strips [lsort -real -index 0 [dict get $shapes ndiffc]]
     set half [expr {$w / 2.0}]
-    set padtop [expr {$half + 0.44}]
+    set padtop [expr {$half + [rule gate_pad]}]
 
     new_cell $name
     place $device dev 0 0
@@ -130,7 +142,7 @@ proc pip::switch_array {args} {
 
     # dummy gates: a contacted bar below the bottom pad row on each side, tied to the ring by li
     set dbarhigh [expr {-$padtop - [rule poly_s]}]
-    set dbarlow [expr {$dbarhigh - 0.33}]
+    set dbarlow [expr {$dbarhigh - [rule poly_bar]}]
     set lowest [expr {$dummies > 0 ? $dbarlow : -$padtop}]
     set dummy_bars {}
     if {$dummies > 0} {
@@ -151,10 +163,11 @@ proc pip::switch_array {args} {
 
     # guard ring round the array
     lassign [extent $shapes] ex1 ey1 ex2 ey2
-    set ix1 [grid [expr {min($ex1, $ax1) - 0.1}]]
-    set ix2 [grid [expr {max($ex2, $ax2) + 0.1}]]
-    set iy1 [grid [expr {$lowest - 0.1}]]
-    set iy2 [grid [expr {$gy2 + 0.1}]]
+    set margin [rule ring_margin]
+    set ix1 [grid [expr {min($ex1, $ax1) - $margin}]]
+    set ix2 [grid [expr {max($ex2, $ax2) + $margin}]]
+    set iy1 [grid [expr {$lowest - $margin}]]
+    set iy2 [grid [expr {$gy2 + $margin}]]
     set ring [guard_ring -type p -width [expr {$ix2 - $ix1}] -height [expr {$iy2 - $iy1}] -name ${name}_ring]
     load_cell $name
     place $ring ring $ix1 $iy1
@@ -215,7 +228,7 @@ proc pip::fet_row {name type l devices} {
 
         # Below poly_bar the generator's own gate contacts are wider than the finger, and the
         # pfet's reach further out than the nfet's, so the bar keeps its space from them.
-        set top [expr {$half + 0.44}]
+        set top [expr {$half + [rule gate_pad]}]
         if {$l < [rule poly_bar]} {
             set top [expr {max($top, [lindex [extent [dict create poly [dict get $shapes poly]]] 3])}]
         }
@@ -230,10 +243,11 @@ proc pip::fet_row {name type l devices} {
 
     # ring, and for pfets its well
     lassign [extent [dict create all $all]] ex1 ey1 ex2 gy2
-    set ix1 [grid [expr {$ex1 - 0.1}]]
-    set ix2 [grid [expr {$ex2 + 0.1}]]
-    set iy1 [grid [expr {-$padtop - 0.1}]]
-    set iy2 [grid [expr {$gy2 + 0.1}]]
+    set margin [rule ring_margin]
+    set ix1 [grid [expr {$ex1 - $margin}]]
+    set ix2 [grid [expr {$ex2 + $margin}]]
+    set iy1 [grid [expr {-$padtop - $margin}]]
+    set iy2 [grid [expr {$gy2 + $margin}]]
     set width [expr {$ix2 - $ix1}]
     set height [expr {$iy2 - $iy1}]
     set ringtype [expr {$type eq "nfet" ? "p" : "n"}]

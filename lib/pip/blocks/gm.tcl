@@ -1,5 +1,9 @@
 # Gm unit: an AC-coupled inverter with its gates biased apart through xhigh_po resistors.
 
+namespace eval pip {
+    variable gm_gap 3.0                     ;# space between the parts of a unit, and between units
+}
+
 proc pip::gm_params {} {
     return [dict create w 5.5 l 0.55 fingers 4 cap_w 24.0 cap_l 24.0 res_segments 8 res_l 42.5]
 }
@@ -117,7 +121,8 @@ proc pip::gm_unit {args} {
     kit
     set params [gm_params]
     set ports [gm_ports]
-    set gap [rule gm_gap]
+    variable gm_gap
+    set gap $gm_gap
 
     # PARTS
     lassign [gm_fets $name $params] nfet pfet
@@ -199,7 +204,8 @@ proc pip::gm_replica {args} {
     kit
     set params [gm_params]
     set ports [gm_replica_ports]
-    set gap [rule gm_gap]
+    variable gm_gap
+    set gap $gm_gap
 
     lassign [gm_fets $name $params] nfet pfet
     lassign [dict get $nfet ring] nrx1 nry1 nrx2 nry2
@@ -294,7 +300,8 @@ proc pip::gm_array {args} {
     if {$name eq ""} {set name gm_s$size}
     dict set opts name $name
     set ports [gm_array_ports]
-    set gap [rule gm_gap]
+    variable gm_gap
+    set gap $gm_gap
     set space 1.0
 
     # PARTS

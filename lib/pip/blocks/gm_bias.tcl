@@ -79,7 +79,7 @@ proc pip::gm_bias {args} {
     lassign [centre [dict get $pfet gate]] load_gate_x load_gate_y
     lassign [strap_centre [dict get $pfet straps B]] load_drain_x load_drain_y
     set well [expr {[rule nwell_w] / 2.0}]
-    set rim 0.115                               ;# ring metal 1 past its centre line
+    set rim [expr {[rule ring_m1_w] / 2.0}]     ;# ring metal 1 past its centre line
 
     # FLOORPLAN
     # Left to right: filter, diode over tail, the amplifier under the capacitor, divider.

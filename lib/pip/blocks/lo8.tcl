@@ -4,6 +4,11 @@ proc pip::lo8_ports {} {
     return {CKP CKN RSTB LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VDD VSS}
 }
 
+# Channel under the row, in um, as pip::channel_row takes it
+proc pip::lo8_channel {} {
+    return {gap 1.3 track_w 0.6 track_s 0.4 track_end 0.5 margin 1.0 supply_w 3.0}
+}
+
 # Instances of the row, left to right: instance, cell, nets in the cell's port order. The
 # ring is folded about stage 2 (stages 2, 1, 3, 0, 4, 7, 5, 6), so that every stage sits at
 # most two stages from the next and stages 0, 1, 3 and 5 lie around the token gate that
@@ -65,7 +70,7 @@ proc pip::lo8 {args} {
         foreach port $ports net $nets {dict set map $port $net}
         lappend items [list lo8_$kind $instance $info($kind) $map]
     }
-    channel_row $items {VSS VDD} [lo8_ports] {ck ckb}
+    channel_row $items [lo8_channel] {VSS VDD} [lo8_ports] {ck ckb}
     return $opts
 }
 

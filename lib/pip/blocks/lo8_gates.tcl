@@ -44,7 +44,7 @@ proc pip::lo8_rows {name ndevices pdevices} {
     set prow [fet_row ${name}_pfet pfet $l $pdevices]
     lassign [dict get $nrow ring] nrx1 nry1 nrx2 nry2
     lassign [dict get $prow ring] prx1 pry1 prx2 pry2
-    set pitch [expr {0.115 + [rule ring_space] + [rule nwell_w] / 2.0}]
+    set pitch [expr {[rule ring_m1_w] / 2.0 + [rule ring_space] + [rule nwell_w] / 2.0}]
 
     new_cell $name
     set nx0 [grid [expr {-$nrx1}]]

@@ -1,3 +1,9 @@
+# Latch rows in um: fet pitch, metal 2 track pitch, space between spans on one track, and the
+# first track's centre from the diffusion or the gate pads
+proc pip::lo8_latch_pitches {} {
+    return {pitch 1.1 track_pitch 0.6 track_s 0.3 track_gap 0.55}
+}
+
 proc pip::lo8_latch_ports {} {
     return {D Q CK CKB VDD VSS}
 }
@@ -70,10 +76,11 @@ proc pip::lo8_via1 {x y} {
 proc pip::lo8_row {name type row columns} {
     set supply [expr {$type eq "n" ? "VSS" : "VDD"}]
     set tap [expr {$type eq "n" ? "p" : "n"}]
-    set pitch [rule lo8_pitch]
+    set pitches [lo8_latch_pitches]
+    set pitch [dict get $pitches pitch]
     set track_w [rule via1]
-    set track_pitch [rule lo8_track_pitch]
-    set column_half [expr {max(0.2, [rule via2] / 2.0) + 0.06}]   ;# via_stack pad
+    set track_pitch [dict get $pitches track_pitch]
+    set column_half [stack_pad via2]
     set via_half [expr {[rule via1] / 2.0}]
     set l [rule nfet_lmin]
 
@@ -117,12 +124,12 @@ proc pip::lo8_row {name type row columns} {
             lappend spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - $column_half}] \
                                     [expr {[tcl::mathfunc::max {*}$xs] + $column_half}]]
         }
-        set index($band) [channel_tracks $spans [rule lo8_track_s]]
+        set index($band) [channel_tracks $spans [dict get $pitches track_s]]
         set count($band) [llength [lsort -unique [dict values $index($band)]]]
         set span($band) $spans
     }
-    set strip_y0 [expr {-[rule lo8_track_gap]}]
-    set gate_y0 [expr {$top + [rule lo8_track_gap]}]
+    set strip_y0 [expr {-[dict get $pitches track_gap]}]
+    set gate_y0 [expr {$top + [dict get $pitches track_gap]}]
 
     new_cell $name
     set reach [dict create]
@@ -230,7 +237,7 @@ proc pip::lo8_latch {args} {
     dict set opts name $name
     set ports [expr {$reset ? [lo8_latch_reset_ports] : [lo8_latch_ports]}]
     set rows [lo8_latch_rows $reset $size]
-    set pitch [rule lo8_pitch]
+    set pitch [dict get [lo8_latch_pitches] pitch]
 
     # COLUMNS: over the fet that the net gates in the nfet row
     set columns [dict create]
@@ -247,7 +254,7 @@ proc pip::lo8_latch {args} {
     new_cell $name
     place ${name}_n n 0 0
     set ny2 [lindex [dict get $nrow outline] 3]
-    set py0 [grid [expr {$ny2 + [rule lo8_well_gap] + [lindex [dict get $prow outline] 3]}]]
+    set py0 [grid [expr {$ny2 + [rule ring_space] + [lindex [dict get $prow outline] 3]}]]
     place ${name}_p p 0 $py0 v
 
     # COLUMNS on metal 3

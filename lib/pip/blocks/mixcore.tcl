@@ -47,6 +47,12 @@ proc pip::mixcore {args} {
 
     set ports [mixcore_ports]
     set edge [rule via_edge]
+
+    # B plate clearance to the VSS riser and jog on metal 4 (0.3 um half width) and to the
+    # A plate on metal 3, each the wide-metal space and 0.05 um more
+    set vss_clear [expr {0.3 + [rule m4_wide_s] + 0.05 + $edge}]
+    set rf_clear [expr {[rule m3_wide_s] + 0.05 + $edge}]
+
     new_cell $name
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {$k * $pitch}]
@@ -57,9 +63,10 @@ proc pip::mixcore {args} {
         # The plate keeps the wide-metal space from the VSS riser at the ring corner and stops
         # short of the A plate above.
         set vx [expr {$x + $rx2 - 0.3}]
+        lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
         lassign [dict get $switch straps B] bx1 bx2 by1 by2
         set plate [list [expr {$x + $bx1 + $edge}] [expr {$switch_y + $by1 + $edge}] \
-                        [expr {min($x + $bx2 - $edge, $vx - 0.85)}] [expr {$switch_y + $by2 - 0.35}]]
+                        [expr {min($x + $bx2 - $edge, $vx - $vss_clear)}] [expr {$switch_y + $ay1 - $rf_clear}]]
         lassign $plate qx1 qy1 qx2 qy2
         via_plate m2 m4 {*}$plate
         set bx [expr {($qx1 + $qx2) / 2.0}]
@@ -71,7 +78,6 @@ proc pip::mixcore {args} {
         label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {[lsearch $ports BB$k] + 1}]
 
         # RF: via arrays over the A strap, metal 3 up to the RF bus
-        lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
         set plate [list [expr {$x + $ax1 + $edge}] [expr {$switch_y + $ay1 + $edge}] \
                         [expr {$x + $ax2 - $edge}] [expr {$switch_y + $ay2 - $edge}]]
         via_plate m2 m3 {*}$plate
