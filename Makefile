@@ -5,15 +5,19 @@ SHELL = /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_ihp = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LARGEST_max = mixcore_s5
 LARGEST_min = mixcore_s1
 
-.PHONY: all sky130 test rings check signoff pending clean check_tests
+.PHONY: all sky130 ihp test rings check signoff pending clean check_tests
 
-all: sky130
+all: sky130 ihp
 
 sky130:
 	$(MAGIC) -rcfile $(MAGICRC_sky130) build.tcl
+
+ihp:
+	$(MAGIC) -rcfile $(MAGICRC_ihp) build.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -7,11 +7,14 @@ package require pip
 set pip::out [file join $root build]
 
 proc build_all {} {
-    pip::kit
+    set kit [pip::kit]
 
-    # PRIMITIVE GRID
+    # PRIMITIVE GRID, switch and pair devices per kit
+    set switch [dict get {sky130 {3 0.15} ihp {2 0.13}} $kit]
+    set pair [dict get {sky130 {2.5 0.5} ihp {2 0.5}} $kit]
+    lassign $switch w l
     foreach units {1 4 12} {
-        pip::switch_array_cell -units $units -w 3 -l 0.15 -dummies 2 -name pip_switch_array_u$units
+        pip::switch_array_cell -units $units -w $w -l $l -dummies 2 -name pip_switch_array_u$units
     }
     foreach type {p n} {
         pip::guard_ring_cell -type $type
@@ -19,15 +22,19 @@ proc build_all {} {
     foreach ohms {50 1000} {
         pip::res_array_cell -ohms $ohms -name pip_res_array_r$ohms
     }
+    lassign $pair w l
     foreach pattern {ABBA ABAB} {
         foreach units {2 4} {
-            pip::cc_pair_cell -pattern $pattern -units $units -w 2.5 -l 0.5 -dummies 2 \
+            pip::cc_pair_cell -pattern $pattern -units $units -w $w -l $l -dummies 2 \
                 -name pip_cc_pair_[string tolower $pattern]_u$units
         }
     }
     foreach outputs {1 4} {
-        pip::mirror_cell -ratio 1:$outputs -w 2.5 -l 0.5 -dummies 2 -name pip_mirror_1to$outputs
+        pip::mirror_cell -ratio 1:$outputs -w $w -l $l -dummies 2 -name pip_mirror_1to$outputs
     }
+
+    # The mixer core, the Gm cells and lo8 are drawn on SKY130 only so far.
+    if {$kit ne "sky130"} return
 
     # MIXER CORE
     foreach size $pip::sizes {

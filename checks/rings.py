@@ -7,9 +7,11 @@ import tomllib
 
 import klayout.db as db
 
-# GDS layers, the conducting stack from tap upwards with the text layer of each
-# conductor, the MIM top plate with the via that lands on it, and the names of
-# the kit's transistor generators.
+# GDS layers, the conducting stack from the diffusion upwards with the text layer of
+# each conductor, the MIM top plate with the stack's via that lands on it and any via
+# layer drawn only on the plate, and the names of the kit's transistor generators. A
+# kit without a tap or n+ layer takes its taps from the diffusion outside the gates,
+# n+ being wherever p+ is not.
 KITS = {
     "sky130": {
         "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
@@ -21,8 +23,22 @@ KITS = {
             ("via3", (70, 44), None), ("met4", (71, 20), (71, 5)), ("via4", (71, 44), None),
             ("met5", (72, 20), (72, 5)),
         ],
-        "plate": ("capm", (89, 44), "via3"),
+        "plate": ("capm", (89, 44), "via3", None),
         "transistors": ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"),
+    },
+    "ihp": {
+        "diff": (1, 0), "tap": None, "poly": (5, 0), "nwell": (31, 0),
+        "nplus": None, "pplus": (14, 0),
+        "stack": [
+            ("activ", (1, 0), None), ("cont", (6, 0), None), ("metal1", (8, 0), (8, 25)),
+            ("via1", (19, 0), None), ("metal2", (10, 0), (10, 25)), ("via2", (29, 0), None),
+            ("metal3", (30, 0), (30, 25)), ("via3", (49, 0), None), ("metal4", (50, 0), (50, 25)),
+            ("via4", (66, 0), None), ("metal5", (67, 0), (67, 25)), ("topvia1", (125, 0), None),
+            ("topmetal1", (126, 0), (126, 25)), ("topvia2", (133, 0), None),
+            ("topmetal2", (134, 0), (134, 25)),
+        ],
+        "plate": ("mim", (36, 0), "topvia1", ("vmim", (129, 0))),
+        "transistors": ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
     },
 }
 
@@ -50,17 +66,23 @@ def hole_regions(polygon):
 
 
 # NETS
-# Connectivity of the stack from tap upwards, with each conductor's labels naming its nets.
+# Connectivity of the stack from the diffusion upwards, with each conductor's labels naming its nets.
 def extract_nets(layout, top, kit):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    plate_name, plate_pair, plate_via = kit["plate"]
+    plate_name, plate_pair, plate_via, plate_only = kit["plate"]
     plate = l2n.make_layer(layout.layer(*plate_pair), plate_name)
     l2n.connect(plate)
+    poly = l2n.make_layer(layout.layer(*kit["poly"]), "poly")
 
-    tap = None
+    bottom = None
     below = []
+    landed = False
     for name, pair, text in kit["stack"]:
         conductor = l2n.make_layer(layout.layer(*pair), name)
+        if bottom is None:
+            # Cut the gates out of the diffusion so that no channel joins a source to its drain
+            conductor = conductor - poly
+            l2n.register(conductor, f"{name}_off_poly")
         pieces = [(conductor, below)]
         if name == plate_via:
             # A via on the MIM top plate stops on it and does not reach the bottom plate
@@ -71,6 +93,15 @@ def extract_nets(layout, top, kit):
             l2n.register(on_plate, f"{name}_on_{plate_name}")
             l2n.register(off_plate, f"{name}_off_{plate_name}")
             pieces = [(on_plate, [plate]), (off_plate, below)]
+        elif landed and plate_only:
+            # A via layer drawn only for the plate (SG13G2 Vmim) joins the plate and this
+            # conductor where it lies on the plate, and nothing elsewhere.
+            only_name, only_pair = plate_only
+            only = l2n.make_layer(layout.layer(*only_pair), only_name) & plate
+            l2n.register(only, f"{only_name}_on_{plate_name}")
+            l2n.connect(only)
+            l2n.connect(plate, only)
+            l2n.connect(only, conductor)
         for piece, lower in pieces:
             l2n.connect(piece)
             for layer in lower:
@@ -78,11 +109,12 @@ def extract_nets(layout, top, kit):
         if text:
             label = l2n.make_text_layer(layout.layer(*text), name + "_label")
             l2n.connect(conductor, label)
-        if tap is None:
-            tap = conductor
+        if bottom is None:
+            bottom = conductor
         below = [piece for piece, _ in pieces]
+        landed = name == plate_via
     l2n.extract_netlist()
-    return l2n, tap
+    return l2n, bottom
 
 
 def point_on(polygon):
@@ -127,13 +159,19 @@ def check_cell(path, kit):
     diff = region(layout, top, kit["diff"])
     poly = region(layout, top, kit["poly"])
     nwell = region(layout, top, kit["nwell"])
-    tap = region(layout, top, kit["tap"])
+    pplus = region(layout, top, kit["pplus"])
+    gates = (poly & diff).merged()
+
+    # TAP RINGS
+    # A device's own source and drain touch its gate and a ring never does, so a
+    # diffusion piece that touches a gate is not taken for a ring.
+    tap = region(layout, top, kit["tap"]) if kit["tap"] else diff - poly
+    nplus = (tap & region(layout, top, kit["nplus"])) if kit["nplus"] else tap - pplus
     rings = {
-        "p": ((tap & region(layout, top, kit["pplus"])) - nwell).merged(),
-        "n": ((tap & region(layout, top, kit["nplus"])) & nwell).merged(),
+        "p": ((tap & pplus) - nwell).merged().not_interacting(gates),
+        "n": (nplus & nwell).merged().not_interacting(gates),
     }
 
-    gates = (poly & diff).merged()
     expected = [layout.cell(index).name for index in top.called_cells()
                 if layout.cell(index).name.startswith(kit["transistors"])]
     if gates.count() == 0:

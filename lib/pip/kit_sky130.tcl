@@ -69,6 +69,7 @@ namespace eval ::pip::k {
         m1_enc          0.03
         m1_end          0.06
         m1_area         0.083
+        m2_area         0.0676
         ring_margin     0.10
     }
 
@@ -140,6 +141,19 @@ proc ::pip::k::generator {name} {
 proc ::pip::k::model {name} {
     variable device
     return $device($name)
+}
+
+proc ::pip::k::generator_options {name} {
+    return {}
+}
+
+# Netlist values: lengths in um under the kit's scale option, a resistor by its length alone
+proc ::pip::k::spice_value {key value} {
+    return $value
+}
+
+proc ::pip::k::res_params {kind l} {
+    return [dict create l $l]
 }
 
 # Ring on the centre line x1 y1 x2 y2: tap diffusion, its contacts, li, mcon and metal 1.

@@ -100,7 +100,7 @@ proc pip::spice_text {name ports devices} {
     foreach device $devices {
         lassign $device instance nets model params
         set line "$instance [join $nets] $model"
-        dict for {key value} $params {append line " $key=$value"}
+        dict for {key value} $params {append line " $key=[k::spice_value $key $value]"}
         lappend lines $line
     }
     lappend lines ".ends $name" ""
@@ -130,9 +130,12 @@ proc pip::box {x1 y1 x2 y2} {
     magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
 }
 
+# A layer that the kit does not have (SG13G2's mcon) is not drawn.
 proc pip::paint {layer x1 y1 x2 y2} {
+    set type [k::layer $layer]
+    if {$type eq ""} return
     box $x1 $y1 $x2 $y2
-    magic::paint [k::layer $layer]
+    magic::paint $type
 }
 
 proc pip::label {text layer x1 y1 x2 y2 {port ""}} {
@@ -186,11 +189,19 @@ proc pip::rects {cell} {
     magic::load $cell
     magic::save
     magic::load $here
-    set scale [magic::cif scale out]
+    # Coordinates are in lambda unless a magscale line halves them. Magic writes the line only
+    # when the cell needs it, so a generated cell may come either way.
+    lassign [magic::tech lambda] lambda_num lambda_den
+    set lambda [expr {[magic::cif scale out] * $lambda_den / $lambda_num}]
+    set scale $lambda
     set channel [open [file join $folder $cell.mag]]
     set layer ""
     set result [dict create]
     foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> num den]} {
+            set scale [expr {$lambda * $num / $den}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             dict lappend result $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \

@@ -65,7 +65,7 @@ proc pip::res_array_devices {mode segments l {kind res}} {
             set nets [list [expr {$i == 1 ? "P" : "n[expr {$i - 1}]"}] \
                            [expr {$i == $segments ? "N" : "n$i"}]]
         }
-        lappend devices [list XR$i [concat $nets VSS] $model [dict create l $l]]
+        lappend devices [list XR$i [concat $nets VSS] $model [k::res_params $kind $l]]
     }
     return $devices
 }
@@ -114,7 +114,7 @@ proc pip::res_array {args} {
         if {$name eq ""} {set name "pip_res_array_[string index $kind 0]${segments}"}
     }
 
-    set device [generate [k::generator $kind] l $l m 1 nx 1 guard 0]
+    set device [generate [k::generator $kind] l $l m 1 nx 1 guard 0 {*}[k::generator_options $kind]]
     set shapes [rects $device]
     lassign [lmap value [extent $shapes] {grid $value}] ex1 ey1 ex2 ey2
     set space [res_rule space $kind]
@@ -157,11 +157,29 @@ proc pip::res_array {args} {
             lassign [dict get [lindex $pads $i] $end] x1 y1
             lassign [lrange [dict get [lindex $pads [expr {$i + 1}]] $end] 2 3] x2 y2
             paint m1 $x1 $y1 $x2 $y2
+            if {[dict exists $shapes metal2]} {
+                # heads with their own metal 2 (SG13G2) are joined on it too, which keeps its area
+                paint m2 $x1 $y1 $x2 $y2
+            }
             lappend links [list $x1 $y1 $x2 $y2]
         }
         dict set terminals P [dict get $first top]
         dict set terminals N [dict get $last [expr {$segments % 2 ? "bottom" : "top"}]]
-        dict for {net box} $terminals {paint m2 {*}$box}
+
+        # a terminal smaller than the metal 2 area rule grows away from the body
+        dict for {net box} $terminals {
+            lassign $box x1 y1 x2 y2
+            set short [expr {[rule m2_area] / ($x2 - $x1) - ($y2 - $y1)}]
+            if {$short > 0} {
+                set short [grid [expr {$short + [rule grid]}]]
+                if {$y1 + $y2 > $height} {
+                    set y2 [expr {$y2 + $short}]
+                } else {
+                    set y1 [expr {$y1 - $short}]
+                }
+            }
+            paint m2 $x1 $y1 $x2 $y2
+        }
     }
 
     # vias under the terminals; an xhigh_po head is too narrow for a cut, so it takes a stack

@@ -122,7 +122,7 @@ proc pip::switch_array {args} {
     if {$name eq ""} {set name [string map {. p} "pip_switch_array_u${units}_w${w}_d${dummies}"]}
     set nf [expr {$units + 2 * $dummies}]
     set device [generate [k::generator nfet] w $w l $l nf $nf guard 0 topc 1 botc 1 \
-                    viagate 0 full_metal 1]
+                    viagate 0 full_metal 1 {*}[k::generator_options nfet]]
     set shapes [rects $device]
 
     # finger and strip positions
@@ -201,7 +201,7 @@ proc pip::fet_row {name type l devices} {
     foreach device $devices {
         lassign $device w fingers
         set cell [generate [k::generator $type] w $w l $l nf $fingers guard 0 topc 1 botc 1 \
-                      viagate 0 full_metal 1]
+                      viagate 0 full_metal 1 {*}[k::generator_options $type]]
         lappend cells $cell [rects $cell]
     }
 

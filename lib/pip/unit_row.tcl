@@ -67,7 +67,7 @@ proc pip::unit_row {name w l dummies order plan} {
     dict with plan {}
     set nf [expr {2 * [llength $order] + 2 * $dummies}]
     set device [generate [k::generator nfet] w $w l $l nf $nf guard 0 topc 1 botc 1 \
-                    viagate 0 full_metal 1]
+                    viagate 0 full_metal 1 {*}[k::generator_options nfet]]
     set shapes [rects $device]
     set fingers [lsort -real -index 0 [dict get $shapes nmos]]
     set strips [lsort -real -index 0 [dict get $shapes ndiffc]]

@@ -1,14 +1,14 @@
 # pipmixcells
 
-pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and the receiver front end that is built from them: an 8-phase, power-scalable, mixer-first harmonic-rejection front end after "Scalable RF Receivers for Large Antenna Arrays", chapters 3 and 4. SKY130 (nfet_01v8, pfet_01v8, 1.8 V) is drawn today. SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V) has its adapter stub and will follow.
+pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and the receiver front end that is built from them: an 8-phase, power-scalable, mixer-first harmonic-rejection front end after "Scalable RF Receivers for Large Antenna Arrays", chapters 3 and 4. SKY130 (nfet_01v8, pfet_01v8, 1.8 V) and SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V) are drawn from one source tree. The primitive grid is signed off on both kits, and the front-end blocks on SKY130 so far.
 
 ## On a fresh machine
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout, netlist and LEF view into `build/` |
-| `make check` | what CI runs: builds, then starts the project's tests, the guard-ring check of each kit and `signoff run` on each kit's configuration (`signoff/frontend_sky130.toml` today) at once, waits for all, prints their output and `signoff/pending`, and fails when any of them fails |
-| `make rings KIT=sky130` | the guard-ring check on every built cell of the kit (`doc/guard_ring_check.md`) |
+| `make` | builds every layout, netlist and LEF view of both kits into `build/sky130` and `build/ihp` (`make sky130` or `make ihp` for one kit) |
+| `make check` | what CI runs: builds, then starts the project's tests, the guard-ring check of each kit and `signoff run` on each kit's configuration (`signoff/frontend_sky130.toml` and `signoff/frontend_ihp.toml`) at once, waits for all, prints their output and `signoff/pending`, and fails when any of them fails |
+| `make rings KIT=sky130` or `KIT=ihp` | the guard-ring check on every built cell of the kit (`doc/guard_ring_check.md`) |
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make), stops if a tool that the project calls by name is missing (magic, signoff, ngspice, tclsh, make, bash, timeout, grep, tee, awk, sed), and then calls `make check`.
 
@@ -16,7 +16,7 @@ pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and 
 
 These are on the chip machine image and are not installed by the project:
 
-- Magic 8.3 with the sky130A technology under `$PDK_ROOT` (default `/opt/pdk`)
+- Magic 8.3 with the sky130A and ihp-sg13g2 technologies under `$PDK_ROOT` (default `/opt/pdk`)
 - ngspice 45, for the benches and the project's tests
 - a Python 3.11 with KLayout's module, named by `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset), for the guard-ring check
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
@@ -70,7 +70,9 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 
 In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a source strip at each side, so neighbouring units share their sources in one diffusion. The `-units` of `cc_pair` counts the units of each device and must be even, since each pattern holds two units of each: ABBA with 2 units draws A, B, B, A, four fingers to each device. A mirror of 1:N has one input unit and N output units. With one finger a letter, A and B could not alternate on a shared diffusion, and the mirror's input could not sit between outputs.
 
-The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice` and extracted with wire resistance; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor2`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
+The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice`; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor2`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
+
+On SG13G2 the signed-off grid is the same thirteen primitive cells under `build/ihp`, with the switches at w 2, l 0.13 and the pairs and mirrors at w 2, l 0.5. `lib/pip/kit_ihp.tcl` maps SKY130's local interconnect onto metal 1, because SG13G2 contacts land on metal 1, and asks the kit's generators for fets without gate-pad contacts or source and drain vias, since the primitives draw their own gate bars and straps. The SG13G2 cells pass the kit's KLayout DRC deck (`signoff run signoff/frontend_ihp.toml`).
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
 
