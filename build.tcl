@@ -33,13 +33,13 @@ proc build_all {} {
         pip::mirror_cell -ratio 1:$outputs -w $w -l $l -dummies 2 -name pip_mirror_1to$outputs
     }
 
-    # The mixer core, the Gm cells and lo8 are drawn on SKY130 only so far.
-    if {$kit ne "sky130"} return
-
     # MIXER CORE
     foreach size $pip::sizes {
         pip::mixcore_cell -size $size
     }
+
+    # The Gm cells and lo8 are drawn on SKY130 only so far.
+    if {$kit ne "sky130"} return
 
     # GM UNIT, REPLICA AND BIAS
     pip::gm_unit_cell

@@ -1,5 +1,5 @@
-* Body of rf_max_250 and rf_max_400: mixcore_s5 with bench LO pulses, a 50 ohm source
-* and the Gm input load. The including deck sets flo, window and settle.
+* Body of rf_max_250 and rf_max_400 on both kits: mixcore_s5 with bench LO pulses, a 50 ohm
+* source and the Gm input load. The including deck sets flo, window, settle and cgm.
 
 .param period = {1/flo}
 .param fbb = {1/window}
@@ -10,16 +10,6 @@
 .param edge = 40p
 .param gap = 20p
 .param width = {period/8 - gap - edge}
-
-* GM INPUT LOAD
-* 10 weight units a node (an odd node's two a groups, an even node's b group and 3 weight
-* units of dummy gates), two units a weight unit at 56 fF each, 1.12 pF in all. 56 fF is an
-* early probe's unit (10 um nfet and pfet at L 0.5 um, tt). The drawn unit of
-* cells/gm_unit.spice takes 129 fF on the schematic and 177 fF extracted at tt, and NF needs
-* about four units a weight unit. The benches keep 1.12 pF until the mixer core is resized
-* for that load (todo:rule:bb_gm_load).
-.param cgm_unit = 56f
-.param cgm = {2*10*cgm_unit}
 
 * SOURCE, 50 ohm
 vsource source 0 sin(0 {emf} {frf})

@@ -1,5 +1,5 @@
 rp_dc: the resistance from RF to VSS of the mixer core at the largest size, every switch off
-* Run with: signoff sim signoff/frontend_sky130.toml rp_dc --corner tt (ss_hot, ff_cold)
+* Run with: signoff sim signoff/frontend_KIT.toml rp_dc --corner tt (ss_hot, ff_cold)
 * With every LO input at 0 V the BB nodes hang on their capacitors, so the only DC path
 * from RF to VSS is Rp. Judged by no row; it shows which resistor files a corner carries.
 

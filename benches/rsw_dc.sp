@@ -1,5 +1,5 @@
 rsw_dc: the resistance from RF to BB0 of the mixer core at the largest size, LO0 on and the other switches off
-* Run with: signoff sim signoff/frontend_sky130.toml rsw_dc --corner tt
+* Run with: signoff sim signoff/frontend_KIT.toml rsw_dc --corner tt
 * Judged by no row; with rc extraction it holds the wiring and contacts of the switch path.
 
 xdut rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 0 mixcore_s5

@@ -77,6 +77,6 @@ test kit-13 {SG13G2 netlists give lengths in metres and rsil its width} -body {
 .subckt t A B
 XM A B 0 0 sg13_lv_nmos w=2u l=0.13u m=4
 .ends t
-} {{XR1 {P N VSS} rsil {w 0.5 l 5.97}}}}
+} {{XR1 {P N VSS} rsil {w 2.0 l 5.97}}}}
 
 cleanupTests

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+pip::use_kit sky130
 
 test cbb-1 {the BB capacitor from ngspice agrees with the kit's area and perimeter coefficients} -body {
     set simulated [ngspice_figure [file join $root benches probes cbb.sp] cbb_pf]

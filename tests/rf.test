@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+pip::use_kit sky130
 
 # BENCH ON THE SCHEMATIC
 proc schematic_run {bench names} {
@@ -52,12 +53,12 @@ proc figure_3_2 {rsw rp cb offset} {
 # The BB node: three 30 by 30 um MIM units from the kit's coefficients, as in cbb-1, and
 # the Gm load that rf_max states.
 proc bb_capacitance {} {
-    set channel [open [file join $::root benches rf_max.inc]]
+    set channel [open [file join $::root benches rf_max_250.sp]]
     set text [read $channel]
     close $channel
     if {![regexp {(?n)^\.param cgm_unit = (\d+)f$} $text -> unit]
         || ![regexp {(?n)^\.param cgm = \{(\d+)\*(\d+)\*cgm_unit\}$} $text -> units weights]} {
-        error "no Gm load in rf_max.inc"
+        error "no Gm load in rf_max_250.sp"
     }
     expr {3 * (2.00 * 30 * 30 + 0.19 * 4 * 30) * 1e-15 + $units * $weights * $unit * 1e-15}
 }

@@ -9,8 +9,8 @@ namespace eval ::pip::k {
     # SG13G2 has no local interconnect: contacts land on metal 1, so li is metal 1 and the
     # mcon between them is not drawn.
     array set layers {
-        li metal1  m1 metal1  m2 metal2  m3 metal3  m4 metal4  m5 metal5
-        mcon {}  via1 via1  via2 via2  via3 via3  via4 via4
+        li metal1  m1 metal1  m2 metal2  m3 metal3  m4 metal4  m5 metal5  m6 metal6
+        mcon {}  via1 via1  via2 via2  via3 via3  via4 via4  via5 via5
         poly poly  polycont polycont
         ptap psd  ptapcont psc  ntap nsd  ntapcont nsc  nwell nwell
     }
@@ -28,7 +28,7 @@ namespace eval ::pip::k {
     array set extra {
         nfet      {topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
         pfet      {topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
-        res       {w 0.5 bar 0}
+        res       {bar 0}
         mim       {}
     }
 
@@ -44,12 +44,16 @@ namespace eval ::pip::k {
         via_edge        0.10
     }
 
-    # Magic draws a via at least as its 0.19 um cut with 5 nm round it. Stacks as on SKY130.
+    # Magic draws a via at least as its 0.19 um cut with 5 nm round it, and TopVia1 as its
+    # 0.42 um cut with the 0.1 um of metal 5 round it (TV1.a, TV1.c). TopMetal1 (m6) is at least
+    # 1.64 um wide (TM1.a). Stacks as on SKY130.
     array set rule {
         via1            0.20
         via2            0.20
         via3            0.20
         via4            0.20
+        via5            0.62
+        m6_w            1.64
         stack_via       0.40
         stack_enc       0.06
         wire_w          0.60
@@ -94,17 +98,18 @@ namespace eval ::pip::k {
         ring_space      0.40
     }
 
-    # rsil at its least width, 7 ohm a square, one head of 4.5 ohm um at each end
+    # rsil 2 um wide at 7 ohm a square, both heads 4.5 ohm at that width (4.5 ohm um an end),
+    # and 0.02 um wider in the model than drawn
     array set rule {
-        res_w           0.5
+        res_w           2.0
         res_sheet       7.0
-        res_head        18.0
-        res_dw          0.01
+        res_head        4.5
+        res_dw          0.02
         res_dl          0.0
         res_lmin        0.5
         res_lmax        50.0
         res_lstep       0.01
-        res_segment     100.0
+        res_segment     130.0
         res_segments    16
         res_space       0.48
     }
@@ -132,6 +137,9 @@ proc ::pip::k::generator_options {name} {
     variable extra
     if {![info exists extra($name)]} {
         return {}
+    }
+    if {$name eq "res"} {
+        return [concat [list w [::pip::rule res_w]] $extra($name)]
     }
     return $extra($name)
 }

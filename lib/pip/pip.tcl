@@ -280,7 +280,7 @@ proc pip::stack_pad {cut} {
 
 # Via stack between two metals, centred on (x, y), with each metal grown round it.
 proc pip::via_stack {from to x y} {
-    set order {m1 m2 m3 m4 m5}
+    set order {m1 m2 m3 m4 m5 m6}
     set first [lsearch $order $from]
     set last [lsearch $order $to]
     for {set i $first} {$i < $last} {incr i} {
@@ -304,7 +304,7 @@ proc pip::riser {from to x y end {half ""}} {
 # Via arrays between two metals over the box x1 y1 x2 y2, with each metal grown round
 # it. Magic fills a large contact area with as many cuts as fit.
 proc pip::via_plate {from to x1 y1 x2 y2} {
-    set order {m1 m2 m3 m4 m5}
+    set order {m1 m2 m3 m4 m5 m6}
     set edge [rule via_edge]
     for {set i [lsearch $order $from]} {$i < [lsearch $order $to]} {incr i} {
         foreach metal [lrange $order $i [expr {$i + 1}]] {

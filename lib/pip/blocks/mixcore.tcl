@@ -4,7 +4,14 @@ namespace eval pip {
     variable sizes {1 5}
 }
 
+# On SG13G2 five 2.55 um fingers keep Rsw just above 50 ohm at tt, Rp is two rsil segments of
+# 2 by 34.5 um, and one cap_cmim a node sets the baseband pole near 27 MHz (doc/mixcore_ihp.md).
 proc pip::mixcore_params {size} {
+    if {[kit] eq "ihp"} {
+        set side [expr {$size >= 5 ? 30.0 : 24.0}]
+        return [dict create units $size w 2.55 l 0.13 dummies 2 cap_w $side cap_l $side cap_units 1 \
+                    rp 62.03]
+    }
     return [dict create units $size w 3.0 l 0.15 dummies 2 cap_w 30.0 cap_l 30.0 cap_units 3 rp 54]
 }
 
@@ -16,11 +23,31 @@ proc pip::mixcore_ports {} {
     return $ports
 }
 
+# RF and LO of switch k at (x, switch_y): via arrays over the A strap with metal 3 up to the
+# RF bus, and the gate bar up to the top edge on metal 2.
+proc pip::mixcore_rf_lo {switch k x switch_y rf_y lo_top} {
+    set ports [mixcore_ports]
+    set edge [rule via_edge]
+    lassign [dict get $switch straps A] ax1 ax2 ay1 ay2
+    set plate [list [expr {$x + $ax1 + $edge}] [expr {$switch_y + $ay1 + $edge}] \
+                    [expr {$x + $ax2 - $edge}] [expr {$switch_y + $ay2 - $edge}]]
+    via_plate m2 m3 {*}$plate
+    paint m3 [expr {$x + $ax1}] [expr {$switch_y + $ay1}] [expr {$x + $ax2}] $rf_y
+
+    lassign [dict get $switch gate] gx1 gy1 gx2 gy2
+    set gx [expr {$x + ($gx1 + $gx2) / 2.0}]
+    set gy [expr {$switch_y + ($gy1 + $gy2) / 2.0}]
+    riser m1 m2 $gx $gy $lo_top 0.2
+    label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {[lsearch $ports LO$k] + 1}]
+}
+
 proc pip::mixcore {args} {
     set opts [getargs pip::mixcore {size 1 name ""} $args]
     dict with opts {}
     need_int pip::mixcore size $size 1
-    kit
+    if {[kit] eq "ihp"} {
+        return [mixcore_ihp $size $name]
+    }
     if {$name eq ""} {set name mixcore_s$size}
     set params [mixcore_params $size]
 
@@ -77,18 +104,7 @@ proc pip::mixcore {args} {
         paint m4 [expr {$x + $tx1}] [expr {$ty1}] [expr {$x + $tx2}] $jog
         label BB$k m4 [expr {$bx - 0.1}] [expr {$jog + 0.5}] [expr {$bx + 0.1}] [expr {$jog + 0.7}] [expr {[lsearch $ports BB$k] + 1}]
 
-        # RF: via arrays over the A strap, metal 3 up to the RF bus
-        set plate [list [expr {$x + $ax1 + $edge}] [expr {$switch_y + $ay1 + $edge}] \
-                        [expr {$x + $ax2 - $edge}] [expr {$switch_y + $ay2 - $edge}]]
-        via_plate m2 m3 {*}$plate
-        paint m3 [expr {$x + $ax1}] [expr {$switch_y + $ay1}] [expr {$x + $ax2}] $rf_y
-
-        # LO: gate bar up to the top edge on metal 2
-        lassign [dict get $switch gate] gx1 gy1 gx2 gy2
-        set gx [expr {$x + ($gx1 + $gx2) / 2.0}]
-        set gy [expr {$switch_y + ($gy1 + $gy2) / 2.0}]
-        riser m1 m2 $gx $gy $lo_top 0.2
-        label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {[lsearch $ports LO$k] + 1}]
+        mixcore_rf_lo $switch $k $x $switch_y $rf_y $lo_top
 
         # VSS: ring corner over to the bottom-plate strip of metal 4
         set vy [expr {$switch_y + $ry1}]
@@ -131,6 +147,99 @@ proc pip::mixcore {args} {
     dict set opts name $name
     dict set opts params $params
     return $opts
+}
+
+# SG13G2: the MIM top plate is reached on TopMetal1 (m6) and the bottom plate is metal 5, so
+# BB climbs from the B strap through TopVia1 onto a TopMetal1 strip down to the plate, and VSS
+# runs on metal 5 from each ring to its plate and the bus under the capacitors.
+proc pip::mixcore_ihp {size name} {
+    if {$name eq ""} {set name mixcore_s$size}
+    set params [mixcore_params $size]
+
+    # PARTS
+    set switch [switch_array -units $size -w [dict get $params w] -l [dict get $params l] \
+                    -dummies [dict get $params dummies] -name ${name}_switch]
+    set cap [generate [k::generator mim] w [dict get $params cap_w] l [dict get $params cap_l] \
+                 nx 1 ny 1 bconnect 1 tconnect 1]
+    set capshapes [rects $cap]
+    lassign [extent [dict create m5 [dict get $capshapes metal5]]] cx1 cy1 cx2 cy2
+
+    # FLOORPLAN
+    set top_w [rule m6_w]
+    set pitch [expr {ceil($cx2 - $cx1 + $top_w + 2.2)}]
+    lassign [dict get $switch ring] rx1 ry1 rx2 ry2
+    set switch_y [expr {$cy2 + $top_w + 4.0 - $ry1}]
+    set rf_y [expr {$switch_y + $ry2 + 2.0}]
+    set lo_top [expr {$rf_y + 3.0}]
+    set vss_y [expr {$cy1 - 3.0}]
+
+    set ports [mixcore_ports]
+    set edge [rule via_edge]
+    set half_top [expr {$top_w / 2.0}]
+    set top_via [rule via5]
+
+    new_cell $name
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {$k * $pitch}]
+        place $cap cap$k $x 0
+        place ${name}_switch switch$k $x $switch_y
+        lassign [dict get $switch straps B] bx1 bx2 by1 by2
+
+        # BB: via arrays over the B strap up to metal 5, TopVia1 at its middle, and a TopMetal1
+        # strip from there over the plate's edge onto the top plate
+        set plate [list [expr {$x + $bx1 + $edge}] [expr {$switch_y + $by1 + $edge}] \
+                        [expr {$x + $bx2 - $edge}] [expr {$switch_y + $by2 - $edge}]]
+        lassign $plate qx1 qy1 qx2 qy2
+        via_plate m2 m5 {*}$plate
+        set bx [grid [expr {($qx1 + $qx2) / 2.0}]]
+        set by [grid [expr {($qy1 + $qy2) / 2.0}]]
+        set half [expr {$top_via / 2.0}]
+        paint via5 [expr {$bx - $half}] [expr {$by - $half}] [expr {$bx + $half}] [expr {$by + $half}]
+        paint m6 [expr {$bx - $half_top}] [expr {$cy2 - $top_w}] [expr {$bx + $half_top}] [expr {$by + $half_top}]
+        label BB$k m5 [expr {$bx - 0.1}] [expr {$qy1}] [expr {$bx + 0.1}] [expr {$qy1 + 0.2}] [expr {[lsearch $ports BB$k] + 1}]
+
+        mixcore_rf_lo $switch $k $x $switch_y $rf_y $lo_top
+
+        # VSS: ring corner down to the bottom plate on metal 5, plate down to the bus
+        set vx [expr {$x + $rx2 - 0.3}]
+        set vy [expr {$switch_y + $ry1}]
+        riser m1 m5 $vx $vy $cy2
+        paint m5 [expr {$x + $cx1}] $vss_y [expr {$x + $cx2}] $cy1
+    }
+
+    # RP: left of the first capacitor, P plate up to the RF bus, N plate and the ring down to
+    # the VSS bus
+    set rp [res_array -ohms [dict get $params rp] -name ${name}_rp]
+    load_cell $name
+    lassign [dict get $rp outline] ox1 oy1 ox2 oy2
+    set rpx [grid [expr {$cx1 - 3.0 - $ox2}]]
+    set rpy [grid [expr {$rf_y - 2.0 - $oy2}]]
+    place ${name}_rp rp $rpx $rpy
+    # The rsil heads are narrower than a via plate with its edge, so each terminal takes a row
+    # of vias one via high along its middle.
+    set via [rule via2]
+    lassign [dict get $rp terminals P] tx1 ty1 tx2 ty2
+    set ty [expr {$rpy + ($ty1 + $ty2) / 2.0}]
+    via_plate m2 m3 [expr {$rpx + $tx1 + $edge}] [expr {$ty - $via / 2.0}] \
+                    [expr {$rpx + $tx2 - $edge}] [expr {$ty + $via / 2.0}]
+    paint m3 [expr {$rpx + $tx1}] [expr {$ty - $via / 2.0 - $edge}] [expr {$rpx + $tx2}] $rf_y
+    lassign [dict get $rp terminals N] nx1 ny1 nx2 ny2
+    set ny [expr {$rpy + ($ny1 + $ny2) / 2.0}]
+    via_plate m2 m5 [expr {$rpx + $nx1 + $edge}] [expr {$ny - $via / 2.0}] \
+                    [expr {$rpx + $nx2 - $edge}] [expr {$ny + $via / 2.0}]
+    paint m5 [expr {$rpx + $nx1}] $vss_y [expr {$rpx + $nx2}] [expr {$ny + $via / 2.0 + $edge}]
+    lassign [dict get $rp ring] gx1 gy1 gx2 gy2
+    riser m1 m5 [expr {$rpx + $gx1}] [expr {$rpy + $gy1}] $vss_y
+
+    # BUSES
+    set left [expr {$rpx + $ox1 - 1.0}]
+    set right [expr {7 * $pitch + $cx2 + 1.0}]
+    paint m3 $left [expr {$rf_y - 2.0}] $right [expr {$rf_y + 2.0}]
+    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] [expr {[lsearch $ports RF] + 1}]
+    paint m5 $left [expr {$vss_y - 4.0}] $right [expr {$vss_y + 1.0}]
+    label VSS m5 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] [expr {[lsearch $ports VSS] + 1}]
+
+    return [dict create size $size name $name params $params]
 }
 
 proc pip::mixcore_cell {args} {

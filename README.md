@@ -1,6 +1,6 @@
 # pipmixcells
 
-pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and the receiver front end that is built from them: an 8-phase, power-scalable, mixer-first harmonic-rejection front end after "Scalable RF Receivers for Large Antenna Arrays", chapters 3 and 4. SKY130 (nfet_01v8, pfet_01v8, 1.8 V) and SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V) are drawn from one source tree. The primitive grid is signed off on both kits, and the front-end blocks on SKY130 so far.
+pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and the receiver front end that is built from them: an 8-phase, power-scalable, mixer-first harmonic-rejection front end after "Scalable RF Receivers for Large Antenna Arrays", chapters 3 and 4. SKY130 (nfet_01v8, pfet_01v8, 1.8 V) and SG13G2 (sg13_lv_nmos, sg13_lv_pmos, 1.2 V) are drawn from one source tree. The primitive grid and the mixer core are signed off on both kits, and the other front-end blocks on SKY130 so far.
 
 ## On a fresh machine
 
@@ -26,10 +26,10 @@ These are on the chip machine image and are not installed by the project:
 | Path | Holds |
 |---|---|
 | `lib/pip/` | the package `pip`, one file per primitive, the unit row that `cc_pair` and `mirror` share (`unit_row.tcl`), and the kit adapters `kit_sky130.tcl` and `kit_ihp.tcl` |
-| `lib/pip/blocks/` | the blocks drawn from the primitives: the mixer core (`mixcore.tcl`), the Gm unit, replica and array (`gm.tcl`) and their bias (`gm_bias.tcl`), and lo8 (`lo8.tcl`) with its latches (`lo8_latch.tcl`) and gates (`lo8_gates.tcl`). rfcore and mixer8 will follow |
+| `lib/pip/blocks/` | the blocks drawn from the primitives: the mixer core of both kits (`mixcore.tcl`), the Gm unit, replica and array (`gm.tcl`) and their bias (`gm_bias.tcl`), and lo8 (`lo8.tcl`) with its latches (`lo8_latch.tcl`) and gates (`lo8_gates.tcl`). rfcore and mixer8 will follow |
 | `build.tcl` | builds every cell of the kit that Magic has loaded |
 | `size.tcl` | the K constants of the Gm unit from the gm bench, the Gm budget at the limiting corners and the residual HRR of any counts (`tclsh size.tcl -kit sky130`); the LO half is not built |
-| `cells/` | hand-written SPICE schematics of the front-end cells |
+| `cells/` | hand-written SPICE schematics of the front-end cells, the SG13G2 ones in `cells/ihp/` |
 | `benches/` | ngspice decks; `benches/probes/` holds short studies behind the design notes |
 | `signoff/` | the configuration per kit, the locked limits and the pending list |
 | `checks/` | the guard-ring check, in Python with KLayout's module |
@@ -55,7 +55,7 @@ Every primitive draws with the kit's own Magic device generators and writes its 
 | `pip::switch_array -units -w -l -dummies` | one nfet of interdigitated fingers with shorted dummy fingers at both ends, in a p guard ring | A B G VSS |
 | `pip::cc_pair -pattern ABBA\|ABAB -units -w -l -dummies` | two nfets A and B in one row, their units in the order of the pattern repeated, with shorted dummy fingers at both ends, in a p guard ring | DA DB GA GB S VSS |
 | `pip::mirror -ratio 1:N -w -l -dummies` | an nfet mirror: one diode-connected input unit in the middle of N output units, with shorted dummy fingers at both ends, in a p guard ring | IN OUT VSS |
-| `pip::res_array -ohms`, or `-kind hres\|xres -segments -l` | equal poly segments in a p guard ring: p+ poly in parallel or in series sized by value, or a series chain of res_high_po_0p69 (hres) or res_xhigh_po_0p35 (xres) segments | P N VSS |
+| `pip::res_array -ohms`, or `-kind hres\|xres -segments -l` | equal poly segments in a p guard ring: p+ poly (SKY130) or rsil 2 um wide (SG13G2) in parallel or in series sized by value, or a series chain of res_high_po_0p69 (hres) or res_xhigh_po_0p35 (xres) segments | P N VSS |
 | `pip::guard_ring -type p\|n` | a closed tap ring (p: substrate, VSS; n: well, VDD) round a box | |
 | `pip::mixcore -size N` | the mixer core: eight switches, BB capacitors and Rp | RF LO0..LO7 BB0..BB7 VSS |
 | `pip::gm_unit` | one Gm unit after `cells/gm_unit.spice`: the nfet in a p ring, the pfet in an n well and n ring, two 24 x 24 um MIM capacitors from IN, two chains of eight res_xhigh_po_0p35 segments from VBN and VBP to the gates; ports on metal 4 at the bottom edge | IN OUT VBN VBP VDD VSS |
@@ -72,9 +72,13 @@ In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a so
 
 The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice`; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor2`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
 
-On SG13G2 the signed-off grid is the same thirteen primitive cells under `build/ihp`, with the switches at w 2, l 0.13 and the pairs and mirrors at w 2, l 0.5. `lib/pip/kit_ihp.tcl` maps SKY130's local interconnect onto metal 1, because SG13G2 contacts land on metal 1, and asks the kit's generators for fets without gate-pad contacts or source and drain vias, since the primitives draw their own gate bars and straps. The SG13G2 cells pass the kit's KLayout DRC deck (`signoff run signoff/frontend_ihp.toml`).
+On SG13G2 the signed-off cells are the same thirteen primitive cells and the mixer cores `mixcore_s1` and `mixcore_s5` (`doc/mixcore_ihp.md`) under `build/ihp`, with the switches at w 2, l 0.13 and the pairs and mirrors at w 2, l 0.5. `lib/pip/kit_ihp.tcl` maps SKY130's local interconnect onto metal 1, because SG13G2 contacts land on metal 1, and asks the kit's generators for fets without gate-pad contacts or source and drain vias, since the primitives draw their own gate bars and straps. The SG13G2 cells pass the kit's KLayout DRC deck (`signoff run signoff/frontend_ihp.toml`).
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
+
+## SG13G2 simulation
+
+signoff simulates SG13G2 from the kit's own ngspice models with no `[spice]` entry in `signoff/frontend_ihp.toml`. It writes its own start-up file for the run, which loads the kit's OSDI models (psp103, psp103_nqs, r3_cmc and mosvar) and sets one ngspice thread, and its header takes the corner sections of `cornerMOSlv.lib`, `cornerRES.lib`, `cornerCAP.lib`, `cornerHBT.lib` and `cornerDIO.lib` (mos_tt, res_typ and so on at tt, mos_ss and wcs at ss_hot, mos_ff and bcs at ff_cold). The kit's `.spiceinit` is not read. The probes in `benches/probes/ihp_*` run ngspice directly with the same header and start-up file, which `benches/probes/ihp_corners.sh` writes (`doc/mixcore_ihp.md`, Simulation set-up under signoff).
 
 ## Benches
 
@@ -82,7 +86,7 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 
 | Bench | Holds | Prints |
 |---|---|---|
-| `rf_max_250`, `rf_max_400` | `mixcore_s5` with bench LO pulses until mixer8 exists | s11_db, s11_re, s11_im, gain_db |
+| `rf_max_250`, `rf_max_400` | `mixcore_s5` with bench LO pulses until mixer8 exists, on SKY130 with 1.12 pF and on SG13G2 (`benches/ihp/`) with 5.56 pF of Gm load a BB node | s11_db, s11_re, s11_im, gain_db |
 | `rp_dc` (no row) | `mixcore_s5` with every switch off | rp_ohm |
 | `rsw_dc` (no row) | `mixcore_s5` with LO0 on | rsw_ohm, RF to BB0 |
 | `bb_pole` (no row, in `benches/probes/`) | both mixer cores | the baseband pole of each |

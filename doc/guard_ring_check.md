@@ -103,11 +103,12 @@ The SG13G2 cases have a ring tied through an unlabelled TopMetal1 strip to a via
 
 ## Faults
 
-Two planted faults come with the check, each a `[[fault]]` of `signoff/frontend_sky130.toml`.
+Three planted faults come with the check, each a `[[fault]]` of the kit's configuration.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | guard_ring_removed | the ring of switch 3 of `mixcore_s5` is deleted | `make rings`, "mixcore_s5: FAIL, nfet at (103.080, 54.725) is outside every p ring and 8 more" |
+| guard_ring_removed (SG13G2) | the ring of switch 3 of the SG13G2 `mixcore_s5` is deleted (`tests/faults/guard_ring_removed_ihp.patch`) | `make rings KIT=ihp`, "mixcore_s5: FAIL, nfet at (105.960, 24.085) is outside every p ring and 8 more" |
 | spacing_cut | the metal 4 jog from the ring of switch 0 to VSS starts 0.3 um further left, 0.15 um from the BB0 plate | drc, m4.2 spacing of 0.3 um in both cores |
 
 The check took 0.88 to 1.03 s a run on `mixcore_s5`, Python's start included (three runs of `checks/rings.py --kit sky130` on its GDS with the capm change, against 0.53 to 0.65 s for the check of commit 450b152).

@@ -61,7 +61,7 @@ The method is held against the LTI model of "Scalable RF Receivers for Large Ant
 
 ## Rp-halved fault
 
-`tests/faults/rp_halved.patch` draws twelve segments in place of six in both cores and their schematics. The two `[[fault]]` entries rerun the s11 rows on the patched copy, extracted with wire resistance as the rows are.
+`tests/faults/rp_halved.patch` draws twelve segments in place of six in both cores and their schematics (and four rsil segments in place of two in the SG13G2 cores, `doc/mixcore_ihp.md`). The two `[[fault]]` entries rerun the s11 rows on the patched copy, extracted with wire resistance as the rows are.
 
 | Corner | s11_250 | s11_400 |
 |---|---|---|
