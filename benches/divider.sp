@@ -40,6 +40,10 @@ divider: phase order, non-overlap, gap and skew of the eight LO phases of lo8
 .param stop = {settle + (periods + 1)*period}
 .param maxstep = 15p
 
+* the weights a:b:a of the counts, 5:7:5, for hrr_lo_db
+.param weight_a = 5
+.param weight_b = 7
+
 vsupply vdd 0 {vdd}
 vckp ckp 0 pulse(0 {vdd} 0 {clockedge} {clockedge} {1/(2*fclock) - clockedge} {1/fclock})
 vckn ckn 0 pulse({vdd} 0 0 {clockedge} {clockedge} {1/(2*fclock) - clockedge} {1/fclock})
@@ -63,6 +67,8 @@ cload7 lo7 0 {cload}
 .csparam stop = {stop}
 .csparam maxstep = {maxstep}
 .csparam mismatch = {mismatch}
+.csparam weight_a = {weight_a}
+.csparam weight_b = {weight_b}
 
 .csparam release1 = {release1}
 .csparam release2 = {release2}

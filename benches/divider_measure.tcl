@@ -20,7 +20,7 @@ proc read_window {path} {
             dict set window $name $value
         }
     }
-    foreach name {period vswitch settle periods} {
+    foreach name {period vswitch settle periods weight_a weight_b} {
         if {![dict exists $window $name] || ![string is double -strict [dict get $window $name]]} {
             fail "no $name in $path"
         }
@@ -126,6 +126,49 @@ proc within {times start stop} {
         }
     }
     return $inside
+}
+
+# The first fall of a net after a given time.
+proc following_fall {falls time} {
+    foreach fall $falls {
+        if {$fall > $time} {
+            return $fall
+        }
+    }
+    return ""
+}
+
+# HRR3 and HRR5 in dB that rectangular pulses allow, each phase k rising at rise k and as wide
+# as width k, with the weights a:b:a on I and the same rotated by two phases on Q; the worse.
+proc pulse_rejection {rises widths period a b} {
+    set pi [expr {acos(-1)}]
+    set weights_i [list $b $a 0 [expr {-$a}] [expr {-$b}] [expr {-$a}] 0 $a]
+    set weights_q [concat [lrange $weights_i 6 7] [lrange $weights_i 0 5]]
+    set worst ""
+    foreach weights [list $weights_i $weights_q] {
+        foreach h {1 3 5} {
+            set re 0.0
+            set im 0.0
+            foreach weight $weights rise $rises width $widths {
+                # (exp(-j x1) - exp(-j x2)) / (j 2 pi h), as real and imaginary parts
+                set x1 [expr {2 * $pi * $h * $rise / $period}]
+                set x2 [expr {2 * $pi * $h * ($rise + $width) / $period}]
+                set dre [expr {cos($x1) - cos($x2)}]
+                set dim [expr {sin($x2) - sin($x1)}]
+                set re [expr {$re + $weight * $dim / (2 * $pi * $h)}]
+                set im [expr {$im - $weight * $dre / (2 * $pi * $h)}]
+            }
+            set size($h) [expr {hypot($re, $im)}]
+        }
+        foreach h {3 5} {
+            if {$size($h) == 0} continue
+            set db [expr {20 * log10($size(1) / $size($h))}]
+            if {$worst eq "" || $db < $worst} {
+                set worst $db
+            }
+        }
+    }
+    return $worst
 }
 
 # The fall that ends the latest pulse of a net to rise at or before a given time.
@@ -248,10 +291,47 @@ proc measure {folder name} {
     }
     set skew [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
 
+    # Edges against their places: each phase's mean rise and width over the window, its rise
+    # against k T/8 after the anchor and its fall after that, each less the mean of the eight
+    set places {}
+    set widths {}
+    for {set k 0} {$k < 8} {incr k} {
+        set offset_sum 0.0
+        set width_sum 0.0
+        foreach time $window_rises($k) {
+            set fall [following_fall $falls($k) $time]
+            if {$fall eq ""} {
+                fail [format "lo%d does not fall after its rise at %g s" $k $time]
+            }
+            set offset [expr {$time - $anchor - $k * $period / 8.0}]
+            set offset_sum [expr {$offset_sum + $offset - $period * round($offset / $period)}]
+            set width_sum [expr {$width_sum + $fall - $time}]
+        }
+        set count [llength $window_rises($k)]
+        lappend places [expr {$k * $period / 8.0 + $offset_sum / $count}]
+        lappend widths [expr {$width_sum / $count}]
+    }
+    set rise_errors [lmap rise $places k {0 1 2 3 4 5 6 7} {expr {$rise - $k * $period / 8.0}}]
+    set fall_errors [lmap error $rise_errors width $widths {expr {$error + $width}}]
+    foreach name {rise fall} {
+        set list [set ${name}_errors]
+        set mean [expr {[tcl::mathop::+ {*}$list] / 8.0}]
+        set largest($name) [tcl::mathfunc::max {*}[lmap error $list {expr {abs($error - $mean)}}]]
+    }
+    set width_spread [expr {[tcl::mathfunc::max {*}$widths] - [tcl::mathfunc::min {*}$widths]}]
+    set hrr_lo [pulse_rejection $places $widths $period [dict get $window weight_a] [dict get $window weight_b]]
+    if {$hrr_lo eq ""} {
+        fail "the measured pulses leave no harmonic to reject"
+    }
+
     puts "phases_ok = $phases_ok"
     puts "order_ok = $order_ok"
     puts [format "min_gap_ps = %.3f" [expr {$min_gap * 1e12}]]
     puts [format "skew_ps = %.3f" [expr {$skew * 1e12}]]
+    puts [format "rise_error_ps = %.3f" [expr {$largest(rise) * 1e12}]]
+    puts [format "fall_error_ps = %.3f" [expr {$largest(fall) * 1e12}]]
+    puts [format "width_spread_ps = %.3f" [expr {$width_spread * 1e12}]]
+    puts [format "hrr_lo_db = %.3f" $hrr_lo]
 }
 
 # A deck with several runs lists them in divider.runs, one name a line; a deck with one

@@ -18,7 +18,7 @@ proc divider_figures {deck} {
             error "measurement: $output"
         }
         set figures {}
-        foreach name {phases_ok order_ok min_gap_ps skew_ps} {
+        foreach name {phases_ok order_ok min_gap_ps skew_ps rise_error_ps fall_error_ps width_spread_ps hrr_lo_db} {
             if {![regexp "(?n)^$name = (\\S+)$" $output -> value] || ![string is double -strict $value]} {
                 error "no $name in the measurement of $deck"
             }
@@ -115,6 +115,43 @@ test divider-11 {a 1 ps gap at the threshold still reads phases_ok 1} -body {
 test divider-12 {a 1 ps overlap at the threshold reads phases_ok 0} -body {
     divider_misses [divider_case overlap1] {phases_ok {0 0} order_ok {1 0} min_gap_ps {-1 0.1}}
 } -result {}
+
+# EDGES AND THE REJECTION THEY ALLOW
+# Pulses exactly an eighth of the period wide at the threshold (width slot - 40 ps) with the
+# 5:7:5 weights leave the residual of the counts, HRR3 47.82 and HRR5 52.26 dB. The Fourier
+# sum of rectangular pulses gives 30.28 and 30.34 dB with the odd pulses 10 ps late, and 26.04
+# and 25.65 dB with the odd rises 30 ps late and their falls on time.
+test divider-19 {ideal eighth-wide pulses read the residual of the counts and no edge error} -body {
+    divider_misses [divider_case eighth] {rise_error_ps {0 0.1} fall_error_ps {0 0.1} width_spread_ps {0 0.1} hrr_lo_db {47.82 0.05}}
+} -result {}
+
+test divider-20 {odd pulses 10 ps late read 30.28 dB and 5 ps of rise and fall error about the mean} -body {
+    divider_misses [divider_case odd_shift10] {rise_error_ps {5 0.1} fall_error_ps {5 0.1} width_spread_ps {0 0.1} hrr_lo_db {30.28 0.05}}
+} -result {}
+
+test divider-21 {odd rises 30 ps late with their falls on time read HRR5 25.65 dB, 15 ps of rise error and none on the falls} -body {
+    divider_misses [divider_case odd_rise30] {rise_error_ps {15 0.1} fall_error_ps {0 0.1} width_spread_ps {30 0.1} hrr_lo_db {25.65 0.05}}
+} -result {}
+
+test divider-22 {a phase that rises and never falls fails the measurement} -body {
+    list [catch {divider_case stuck_high6} message] [string match {*lo6*} $message]
+} -result {1 1}
+
+test divider-23 {a window file without the weights fails the measurement} -body {
+    set folder [file join [temporaryDirectory] divider_weights]
+    file delete -force $folder
+    file mkdir $folder
+    exec timeout 600 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file join $divider_cases correct.sp] 2>@1
+    set channel [open [file join $folder divider.window]]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {weight_[ab]}]
+    close $channel
+    set channel [open [file join $folder divider.window] w]
+    puts $channel [join $lines \n]
+    close $channel
+    list [catch {exec tclsh [file join $root benches divider_measure.tcl] $folder 2>@1} message] $message
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {divider_measure: no weight_a in *divider.window*}}
 
 # BENCH DECK
 # benches/divider.sp on the kit's tt models at 1.8 V with ideal phases in place of lo8, as

@@ -16,3 +16,5 @@
 .csparam settle = {settle}
 .csparam periods = {periods}
 .csparam stop = {stop}
+.csparam weight_a = 5
+.csparam weight_b = 7

@@ -95,6 +95,7 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `gm_array` (no row) | `gm_s1` with ideal IBIAS, BB sources and output holders | DC into each output holder and the largest, supply current and power, gm to I and Q, HRR3 and HRR5 of the weights on I and Q |
 | `gm_bias_loop` (no row, `sh benches/gm_bias_loop.sh` at three corners) | the schematic `gm_bias` and `gm_replica16` with one Gm unit at VDD/2 | RO offset, unit currents and load current, loop gain and phase margin, settling, bias power |
 | `gm_bias_mismatch` (no row, `sh benches/gm_bias_mismatch.sh`) | the schematic `gm_bias` and `gm_replica16` under tt_mm, one seed a run | the largest load current of a unit over the samples |
-| `divider` (rows divider_corners, divider_yield) | the extracted `lo8`, 20 fF on every output, at 1.76 GHz: five reset releases and a power-up run at each corner, and the release with the least start-up margin alone in each mismatch sample | phases_ok, order_ok, min_gap_ps, skew_ps for each, from `benches/divider_measure.tcl` (`doc/divider_bench.md`) |
+| `divider` (rows divider_corners, divider_yield) | the extracted `lo8`, 20 fF on every output, at 1.76 GHz: five reset releases and a power-up run at each corner, and the release with the least start-up margin alone in each mismatch sample | phases_ok, order_ok, min_gap_ps, skew_ps, rise_error_ps, fall_error_ps, width_spread_ps and hrr_lo_db for each, from `benches/divider_measure.tcl` (`doc/divider_bench.md`) |
+| `lo8_power` (no row) | the extracted `lo8` at each corner's own VDD, 1.6 GHz, 20 fF on every output | power_mw from VDD, clock_mw from the clock sources, total_mw |
 | `lo8_schematic` (no row, `bash benches/lo8.sh` with a mode) | the schematic `lo8` with ideal differential clock sources and 20 fF on every output | LO edges at VDD/2 and 0.4 V, stage settling slack, supply current, clock pin capacitance; the driver finds the maximum clock and runs the reset release sweep, the starts without reset and the 48 % and 52 % duty runs (`doc/lo8_sky130.md`) |
 

@@ -87,12 +87,29 @@ Every crossing of vswitch is interpolated linearly between the two time points a
 | phases_ok | 1 when order_ok is 1 and no two adjacent outputs (LO7 and LO0 included) are above vswitch at the same time within the window, else 0 |
 | min_gap_ps | least of (rise of phase k+1 minus fall of phase k) over every rise of phase k+1 in the window, taking the fall that ends the last pulse of phase k to rise before it, negative for an overlap |
 | skew_ps | spread (max minus min) of the eight mean rising-edge errors, each edge taken against k T/8 after the first LO0 rise and folded into one period |
+| rise_error_ps | largest systematic error of a rising edge: each phase's mean rising-edge error as for skew_ps, less the mean of the eight, the largest magnitude |
+| fall_error_ps | the same for the falling edges, each phase's mean fall being its mean rise plus its mean width |
+| width_spread_ps | spread of the eight mean pulse widths at the threshold |
+| hrr_lo_db | the worse of HRR3 and HRR5, on I and on Q, that rectangular pulses with each phase's mean rise and width allow with the weights a:b:a of the counts (weight_a 5, weight_b 7 in the deck) |
 
 The spread is the same before and after the common offset (the mean of the eight errors) is taken out. A zero gap counts as no overlap.
 
 The threshold is 0.6 V. One finger of the mixer switch (nfet_01v8, W 3 um, L 0.15 um, 50 mV across it) carries 100 nA W/L at 0.672 V at tt, 0.659 V at ss_hot and 0.693 V at ff_cold (`bash benches/probes/switch_threshold.sh`). At 0.6 V the bench therefore flags an overlap before either switch conducts, with some room for the RF swing on the switch sources. VDD/2 would be too high. With 30 ps edges from 0 to 1.8 V a gap of 20 ps at 0.6 V is 30 ps at 0.9 V, so a gap read at mid-supply looks 10 ps wider than the one the switches see.
 
 The measurement prints no figure and exits with 1 when a file or an LO column is missing, when LO0 does not rise after `settle`, when the run ends before the window does, when an output does not cross vswitch both ways in the window, or when no pulse of phase k ends before a rise of phase k+1. signoff fails the run on that exit. A deck without an LO net already fails in ngspice (`no such vector`) and writes no waveform. A phase missing in some periods but not in all is measured, and reads order_ok 0 and phases_ok 0.
+
+For hrr_lo_db the I output takes phase 0 with weight b, phases 1 and 7 with a, phases 3 and 5 with -a and phase 4 with -b, and Q the same weights two phases later. Each phase is a rectangular pulse from its rise for its width, and the harmonic h of the sum is the weighted sum of (exp(-j 2 pi h t1/T) - exp(-j 2 pi h t2/T)) / (j 2 pi h). The figure is the least of 20 log(|c1| / |ch|) for h = 3 and 5 on I and Q. A run fails when a phase's rise in the window has no fall after it, or when the window file lacks the weights.
+
+On today's extracted lo8, `signoff sim signoff/frontend_sky130.toml divider --samples 5 -j 8` read:
+
+| Run, 1.62 V | rise_error_ps | fall_error_ps | width_spread_ps | hrr_lo_db |
+|---|---|---|---|---|
+| tt | 20.38 | 17.39 | 52.82 | 26.52 |
+| ss_hot | 17.54 to 18.87 | 16.59 to 19.81 | 55.31 to 69.67 | 21.72 to 23.25 |
+| ff_cold | 18.37 | 15.48 | 42.20 | 28.75 |
+| samples 1 to 5, release 1 | 19.33 to 21.81 | 15.30 to 18.85 | 44.83 to 61.03 | 24.41 to 27.85 |
+
+The plan holds every edge within 4 ps of its place and asks for hrr_lo_db of at least 36 dB, so today's lo8 fails both by a wide margin (pending rows `todo:goal:hrr_lo_db` and `todo:goal:lo8_power`). At ss_hot the figures move between the five releases by 1.5 dB, because releases 1, 2 and 5 anchor the window on the first LO0 pulse after the release (section Corner runs and mismatch samples).
 
 ## Tests
 
@@ -116,8 +133,13 @@ The measurement prints no figure and exits with 1 when a file or an LO column is
 | divider-16 | the same under the kit's tt section | releases 1 to 5 and the power-up listed, each measured | as expected, phases_ok 1 in each |
 | divider-17 | the same under tt_mm | release 1 alone | as expected |
 | divider-18 | the same without any library section | run fails | ngspice stops on the unknown MC_MM_SWITCH |
+| divider-19 | eight pulses exactly T/8 wide at the threshold | hrr_lo_db 47.82, no edge error | as expected |
+| divider-20 | the same with the odd pulses 10 ps late | hrr_lo_db 30.28, rise and fall error 5 ps | as expected |
+| divider-21 | odd rises 30 ps late, falls on time | hrr_lo_db 25.65 (HRR5), rise error 15 ps, fall error 0, width spread 30 ps | as expected |
+| divider-22 | LO6 rises in the last period and stays high | run fails | fails on lo6 |
+| divider-23 | the window file of divider-1 without the weights | run fails | fails, no weight_a |
 
-The tests allow 1 ps on a gap (0.1 ps for divider-11 and -12) and 0.5 ps on a skew (0.1 ps about zero). Every case read its hand value to the printed 0.001 ps, because the ideal edges are straight and ngspice places time points on their corners. We also broke the measurement six ways in turn (order check off, overlap check off, overlap tolerance of 2 ps, threshold at 0.9 V, skew against LO0 alone, a window half a period short), and each time at least one test failed.
+The tests allow 1 ps on a gap (0.1 ps for divider-11 and -12) and 0.5 ps on a skew (0.1 ps about zero). Every case read its hand value to the printed 0.001 ps, because the ideal edges are straight and ngspice places time points on their corners. We also broke the measurement six ways in turn (order check off, overlap check off, overlap tolerance of 2 ps, threshold at 0.9 V, skew against LO0 alone, a window half a period short), and each time at least one test failed. The edge tests allow 0.1 ps on an edge error and 0.05 dB on hrr_lo_db, whose hand values come from the same Fourier sum worked outside the project. Two broken versions of the edge code, pulses half as wide in the Fourier sum and falls taken at the rises, each failed at least one of divider-19 to -21.
 
 divider-13 shows only that the deck, its include and the post script work together. The same deck with the stand-in lo8 also ran through `signoff sim --schematic` from a scratch configuration outside the repository, at tt and 1.62 V, and read 1, 1, 22.222 and 0 ps (the stand-in swings to VDD, so its 0.6 V crossings sit at 11.1 and 18.9 ps of each edge).
 
