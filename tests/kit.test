@@ -79,4 +79,10 @@ XM A B 0 0 sg13_lv_nmos w=2u l=0.13u m=4
 .ends t
 } {{XR1 {P N VSS} rsil {w 2.0 l 5.97}}}}
 
+test kit-14 {changing the kit leaves none of the other kit's rules behind} -body {
+    pip::use_kit ihp
+    pip::use_kit sky130
+    list [catch {pip::rule via5} message] $message [catch {pip::k::layer m6} message] $message
+} -result {1 {pip: kit sky130 has no rule 'via5'} 1 {pip: sky130 has no layer 'm6'}}
+
 cleanupTests

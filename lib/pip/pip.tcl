@@ -25,6 +25,8 @@ proc pip::use_kit {name} {
     if {$name ni {sky130 ihp}} {
         error "pip: unknown kit '$name' (known: sky130, ihp)"
     }
+    # A fresh namespace, so that no rule or layer of the kit used before stays behind
+    catch {namespace delete ::pip::k}
     namespace eval ::pip::k {}
     source [file join $dir kit_$name.tcl]
     set kit $name
