@@ -41,6 +41,16 @@ proc pip::mixcore_rf_lo {switch k x switch_y rf_y lo_top} {
     label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {[lsearch $ports LO$k] + 1}]
 }
 
+# RF bus on metal 3 across the top and VSS bus on the given metal across the bottom, from
+# left to right, with their port labels at the left end
+proc pip::mixcore_buses {left right rf_y vss_y vss_metal} {
+    set ports [mixcore_ports]
+    paint m3 $left [expr {$rf_y - 2.0}] $right [expr {$rf_y + 2.0}]
+    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] [expr {[lsearch $ports RF] + 1}]
+    paint $vss_metal $left [expr {$vss_y - 4.0}] $right [expr {$vss_y + 1.0}]
+    label VSS $vss_metal [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] [expr {[lsearch $ports VSS] + 1}]
+}
+
 proc pip::mixcore {args} {
     set opts [getargs pip::mixcore {size 1 name ""} $args]
     dict with opts {}
@@ -137,12 +147,7 @@ proc pip::mixcore {args} {
     riser m1 m4 $tx $ty $vss_y
 
     # BUSES
-    set left [expr {$rpx + $ox1 - 1.0}]
-    set right [expr {7 * $pitch + $cx2 + 1.0}]
-    paint m3 $left [expr {$rf_y - 2.0}] $right [expr {$rf_y + 2.0}]
-    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] [expr {[lsearch $ports RF] + 1}]
-    paint m4 $left [expr {$vss_y - 4.0}] $right [expr {$vss_y + 1.0}]
-    label VSS m4 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] [expr {[lsearch $ports VSS] + 1}]
+    mixcore_buses [expr {$rpx + $ox1 - 1.0}] [expr {7 * $pitch + $cx2 + 1.0}] $rf_y $vss_y m4
 
     dict set opts name $name
     dict set opts params $params
@@ -232,12 +237,7 @@ proc pip::mixcore_ihp {size name} {
     riser m1 m5 [expr {$rpx + $gx1}] [expr {$rpy + $gy1}] $vss_y
 
     # BUSES
-    set left [expr {$rpx + $ox1 - 1.0}]
-    set right [expr {7 * $pitch + $cx2 + 1.0}]
-    paint m3 $left [expr {$rf_y - 2.0}] $right [expr {$rf_y + 2.0}]
-    label RF m3 [expr {$left + 0.2}] [expr {$rf_y - 0.2}] [expr {$left + 0.6}] [expr {$rf_y + 0.2}] [expr {[lsearch $ports RF] + 1}]
-    paint m5 $left [expr {$vss_y - 4.0}] $right [expr {$vss_y + 1.0}]
-    label VSS m5 [expr {$left + 0.2}] [expr {$vss_y - 0.2}] [expr {$left + 0.6}] [expr {$vss_y + 0.2}] [expr {[lsearch $ports VSS] + 1}]
+    mixcore_buses [expr {$rpx + $ox1 - 1.0}] [expr {7 * $pitch + $cx2 + 1.0}] $rf_y $vss_y m5
 
     return [dict create size $size name $name params $params]
 }
