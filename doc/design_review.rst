@@ -131,4 +131,4 @@ The findings of the first review of the plan (R1 to R9), the cases of the second
      - The plan's simulation targets summed to more than CI can take. The measured ``.ci/run`` for SKY130 alone took 56 minutes of wall time and 330 CPU minutes on 8 cores, most of it the divider's 43 runs of about 470 s of analysis each, and the target table left out several named runs.
      - major
      - Every named run is in the budget table, both kits' sign-offs start together, CI stays within 110 CPU minutes for both kits, and the divider becomes a corner bench and a one-transient mismatch bench.
-     - ``make check`` starts the tests, the ring checks and the sign-off of every kit's configuration at once. The divider bench runs six transients at each corner and one transient a mismatch sample, at a 15 ps maximum step, and ``mixcore_s1`` and ``gm_s1``, which no row reads, are extracted with capacitance only (``doc/divider_bench.md``). The clean-clone run, with the wall time of each part and the analysis time of each bench, is in ``doc/budget.md``. SG13G2 has no configuration yet, so the two-kit figure is not measured.
+     - ``make check`` starts the tests, the ring checks and the sign-off of every kit's configuration at once. The divider bench runs six transients at each corner and one transient a mismatch sample, at a 15 ps maximum step, and ``mixcore_s1`` and ``gm_s1``, which no row reads, are extracted with capacitance only (``doc/divider_bench.md``). The clean-clone run, with the wall time of each part and the analysis time of each bench, is in ``doc/budget.md``. With both kits' sign-offs (SG13G2's grid, mixer cores, rf_max rows and faults) a clean-clone ``.ci/run`` of commit 34a6131 took 10 min 31 s and 45.5 CPU minutes on 8 cores, against the plan's 110 CPU minutes; the rows of rfcore, mixer8, the NF benches and SG13G2's lo8 and Gm are not built and not in that figure.

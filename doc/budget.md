@@ -20,6 +20,33 @@ CI runs `.ci/run`, which builds every cell and then starts the project's tests, 
 | spec | 362 s | rf_max and divider runs |
 | faults | 242 s | two patched builds rerun their s11 rows at three corners, the other two rerun the ring check and drc |
 
+### Both kits
+
+With SG13G2 in the sign-off (its primitive grid, both mixer cores, the rf_max rows on `mixcore_s5` and three faults), `time bash .ci/run` on a clean clone of commit 34a6131, in the same way, took 10 min 31 s of wall time and 45.5 CPU minutes (44.5 min user, 1.0 min system). A low-power lo8 study ran three ngspice processes on the machine at the same time. The tests (216) took 352 s, the SKY130 sign-off 611 s and the SG13G2 sign-off 168 s, all three at once. An earlier clean-clone run of commit 7cbfea2, with more of our own simulations sharing the machine, took 16 min 38 s and 63.6 CPU minutes.
+
+| Check | SKY130 | SG13G2 |
+|---|---|---|
+| lef | 25 s | 1 s |
+| pex | 108 s | 4 s |
+| lvs | 118 s | 4 s |
+| drc | 316 s | 22 s |
+| spec | 376 s | 37 s |
+| faults | 233 s | 129 s |
+| whole sign-off | 611 s | 168 s |
+
+| Bench, run of 34a6131 | Runs | Analysis time a run | Total |
+|---|---|---|---|
+| SKY130 rf_max_250 | 3 | 110.5 to 125.4 s | 355 s |
+| SKY130 rf_max_400 | 3 | 84.4 to 146.5 s | 371 s |
+| SKY130 divider, corner runs | 3 | 56.6 to 64.7 s | 183 s |
+| SKY130 divider, mismatch samples | 40 | 10.4 to 43.1 s | 749 s |
+| SKY130 faults rp_halved_250 and _400 | 6 | 37.3 to 59.0 s | 296 s |
+| SG13G2 rf_max_250 | 3 | 21.8 to 27.5 s | 74 s |
+| SG13G2 rf_max_400 | 3 | 25.6 to 29.0 s | 82 s |
+| SG13G2 faults rp_halved_250 and _400 | 6 | 41.0 to 56.7 s | 300 s |
+
+The SKY130 rf_max runs took about twice their time of the SKY130-only runs above, because every simulation of both kits and the tests share the 8 cores at once. SG13G2 adds about 4 CPU minutes of simulation and little of drawn checks, since its cells are few and small.
+
 Only `mixcore_s5` is extracted with wire resistance, because the rf_max rows and the Rp-halved faults read it. `mixcore_s1` and `gm_s1` are read by no row or fault, so they take capacitance only, like every other cell.
 
 The ngspice analysis time of each bench's runs in the same CI run, summed from the `Total analysis time` lines of the run logs under `build/signoff/frontend_sky130/spec` and `faults`, beside the plan's targets:
@@ -35,7 +62,7 @@ The ngspice analysis time of each bench's runs in the same CI run, summed from t
 
 The rest of the 51.1 CPU minutes is Magic's build, extraction and DRC, netgen, KLayout and the tests. The runs shared the machine with the tests and the drawn checks, so the analysis times are those of a loaded machine. The divider's figures before and after the split are in `doc/divider_bench.md`, section Time step and run length.
 
-SKY130 alone takes about half of the 110 CPU minutes, so the second kit has about as much left. Several rows have no bench yet (rf_min, hrr_min, nf_max, stretch), and the plan's estimate for them is larger than what runs today.
+SKY130 alone takes about half of the 110 CPU minutes, and SG13G2 with its grid and mixer cores adds a few minutes (section Both kits). Several rows have no bench yet (rf_min, hrr_min, nf_max, stretch), and the plan's estimate for them is larger than what runs today.
 
 ## rf_max on the mixer core
 
@@ -210,4 +237,4 @@ Every run that is built costs more than its target, so the total would pass 100 
 - Measure what the 9 ohm counted twice in the switch path does to s11_db and gain_db before the rc figures are taken as the real ones.
 - Count every fault at three corners when the plan's fault budget is revisited. The two Rp-halved faults cost 5.3 CPU minutes, so eight faults that each hold a row of the same cost need about 20.
 - Measure again on mixer8 when it exists, since rf_max holds only the core today.
-- Measure SG13G2's runs before its benches join the sign-off, since SKY130 alone takes about half of the 110 CPU minutes.
+- Measure each SG13G2 bench before it joins the sign-off, as the rf_max benches were (section Both kits).
