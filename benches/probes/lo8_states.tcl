@@ -39,10 +39,14 @@ foreach instance $instances {
     }
     set pins {}
     foreach port $ports($type) net $nets { lappend pins $port $net }
-    switch -- $type {
-        lo8_inv - lo8_nor2 - lo8_nor4 - lo8_token - lo8_phase { lappend gates [list $name $type $pins] }
-        lo8_latch - lo8_latch_x2 - lo8_latch_x3 { lappend ring [list $name $type $pins] }
-        lo8_latch_reset { lappend synchroniser [list $name $type $pins] }
+    # lo8_ and the probe's lo8lp_ gates share their logic
+    if {![regsub {^lo8(lp)?_} $type {} kind]} {
+        error "$name: no logic for $type"
+    }
+    switch -- $kind {
+        inv - nor2 - nor4 - token - phase { lappend gates [list $name $kind $pins] }
+        latch - latch_x2 - latch_x3 { lappend ring [list $name $kind $pins] }
+        latch_reset { lappend synchroniser [list $name $kind $pins] }
         default { error "$name: no logic for $type" }
     }
 }
@@ -65,16 +69,16 @@ proc settle {valuesName} {
             lassign $gate name type pins
             array set p $pins
             switch -- $type {
-                lo8_inv {
+                inv {
                     set out [list $p(Y) [expr {!$value($p(A))}]]
                 }
-                lo8_nor4 {
+                nor4 {
                     set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)) || $value($p(C)) || $value($p(D)))}]]
                 }
-                lo8_nor2 {
+                nor2 {
                     set out [list $p(Y) [expr {!($value($p(A)) || $value($p(B)))}]]
                 }
-                lo8_token {
+                token {
                     # Any input pulls Y down and E, D and A low pull it up; with neither, Y
                     # floats and keeps its value, which a settled E (the OR of B and C) never
                     # leaves at a fixed point.
@@ -86,8 +90,10 @@ proc settle {valuesName} {
                         set out [list $p(Y) [expr {[info exists value($p(Y))] ? $value($p(Y)) : 0}]]
                     }
                 }
-                lo8_phase {
-                    set off [expr {!($value($p(Q)) && $value($p(C)) && $value($p(PREVOFF)))}]
+                phase {
+                    # a gate without PREVOFF does not wait for the previous phase
+                    set previous [expr {[info exists p(PREVOFF)] ? $value($p(PREVOFF)) : 1}]
+                    set off [expr {!($value($p(Q)) && $value($p(C)) && $previous)}]
                     set out [list $p(OFF) $off $p(LO) [expr {!$off}]]
                 }
             }
@@ -103,7 +109,7 @@ proc settle {valuesName} {
             lassign $latch name type pins
             array set p $pins
             set bit $value($p(Q))
-            if {$type eq "lo8_latch_reset" && $value($p(RST))} {
+            if {$type eq "latch_reset" && $value($p(RST))} {
                 set bit 0
             } elseif {$value($p(CK))} {
                 set bit $value($p(D))
