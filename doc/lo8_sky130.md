@@ -100,7 +100,7 @@ Mean VDD current over one LO period, with the 20 fF loads. The clock pins add no
 | ff_cold | 1.98 V | 3.756 mA | 4.133 mA | 3.46 fF |
 | ff_cold | 1.62 V | 2.963 mA | 3.261 mA | 3.31 fF |
 
-These are schematic figures, without wiring. At ff_cold, 1.98 V and 1.6 GHz the schematic takes 7.4 mW and the extracted cell 12.9 mW (section Timing of the extracted lo8). The architecture plan (section Budgets at the limiting corners) allows lo8 at most 2.5 mW there with 20 fF loads. Most of the current goes into the clock buffers, the latch clocks and the wiring they drive, and it grows with the rfcore drivers.
+These are schematic figures, without wiring. At ff_cold, 1.98 V and 1.6 GHz the schematic takes 7.4 mW and the extracted cell 12.9 mW (section Timing of the extracted lo8). The bench `lo8_power` (`benches/lo8_power.sp`, no row) holds the extracted cell at each corner's own VDD, 1.6 GHz and 20 fF loads. `signoff sim signoff/frontend_sky130.toml lo8_power` read 10.81, 8.67 and 13.03 mW from VDD at tt, ss_hot and ff_cold, with 15, 10 and 17 uW more from the clock sources. The architecture plan (section Budgets at the limiting corners) allows lo8 at most 2.5 mW there with 20 fF loads. Most of the current goes into the clock buffers, the latch clocks and the wiring they drive, and it grows with the rfcore drivers.
 
 ## Layout of the latches
 
@@ -251,3 +251,129 @@ Every schematic run used `benches/lo8.sh` with `benches/lo8_schematic.sp`, one n
 The schematic of commit 21f4139 differs from that of 3e886ce only in the token gate (three pfets in series with runb among them, and a NOR2 for te in place of a NOR3 with runb) and in the 3/6.6 um inverters for runb and te. `cells/lo8.spice` has not changed since 21f4139.
 
 A steady run of the schematic takes 10 to 25 s of analysis time, and of the extracted cell 60 to 90 s. The recovery enumeration took about 93 s at 450b152.
+
+## Low-power schematic
+
+`benches/probes/lo8lp.spice` is a low-power schematic of lo8, held as a probe while `cells/lo8.spice` stays the LVS reference of today's layout. Its subcircuit `lo8` has the same ports and uses nfet_01v8 and pfet_01v8 only, all at L 0.15 um. It keeps the ring, the token gate and the reset synchroniser of lo8 at smaller sizes, and it changes the phase gates and the clock buffers. Each clock net now carries about 39 um of gate width, against about 167 um on ck in `cells/lo8.spice`, and every LO edge follows a buffered clock edge through two gates of its own phase.
+
+### Circuit
+
+- Phase gates. LO_k is the NAND2 of stage k and the clock phase in which stage k is opaque (ckb for even k, ck for odd k), followed by an inverter driver of 4/4 um. There is no interlock with the previous phase. Stage k changes only while its own clock is high, when its gating clock is low, so the rise of LO_k follows the rise of the gating clock and the fall follows its fall. The clock nfet (2.25 um) sits next to OFF above the 2.25 um nfet on stage k. The clock pfet is 3 um. The pfet on stage k is 0.42 um, because stage k only falls while the clock pfet already holds OFF high.
+- Dead time. A CKP rise and a CKN fall are one event, so adjacent phases are kept apart by a rising path that is slower than the falling one. The last clock stage has a weak pfet, so ck and ckb fall faster than they rise, and the phase gate pulls OFF down through two nfets in series but up through one pfet. LO_k therefore falls before LO_k+1 rises, at every phase by the same amount. The dead time is a difference of delays and scales with the corner, from 8.3 ps at 0.4 V at ff_cold and 1.98 V to 46.5 ps at ss_hot and 1.62 V.
+- Clock buffers. Each pin drives two inverters (1.2/2.4 and 5/6.5 um), so ck follows CKP and ckb follows CKN. The two chains are equal, and so are their loads within 0.3 um of gate width. The even ring latches take ck on their nfet and the odd ones on their pfet, and each clock net drives four phase gates.
+- Ring. Eight latches of one size, with 0.84/1.26 um in the clocked inverter, 1/2.5 um in the output inverter and a 0.42 um clocked keeper. d0 comes from the token gate of `cells/lo8.spice` (te from a NOR2 and an inverter, three pfets in series on te, runb and q5), with 1.26 um nfets and 4 um pfets. The nfets must win against the pfet stack while te has not yet turned off. With 0.84 um nfets and 6 um pfets a second token entered the ring at ss_hot.
+- Reset synchroniser. The four reset latches of lo8, the first three at 0.84/1.26 um and the last at 1.26/2 um, and inverters of 1/2 um for rst and 1.5/3 um for runb. After release, run rises as ckb opens, and runb, d0 and stage 0 must settle within one clock period. At 0.42 um every synchroniser latch took close to a half period at ss_hot, and the first token reached stage 0 one clock period late after some releases.
+
+| Gate width on each clock net | lo8lp.spice | cells/lo8.spice (ck) |
+|---|---|---|
+| phase gates | 21.0 um | 64 um |
+| ring latches | 11.8 um | 96.3 um |
+| synchroniser | 6.3 to 6.6 um | 6.7 um |
+| total | 39.1 to 39.4 um | 167 um |
+
+### Wiring estimate
+
+The probe holds our wiring estimate as capacitors to VSS in its section WIRING ESTIMATE, for a compact placement about a short clock spine. Every figure below includes them, and removing the section gives the bare schematic.
+
+| Net | Capacitance |
+|---|---|
+| ck, ckb | 40 fF each |
+| cp1, cn1 (first clock stage outputs) | 3 fF each |
+| q1, q3, q5 (also to the token logic) | 8 fF each |
+| q0, q2, q4, q6, q7 | 5 fF each |
+| runb | 5 fF |
+| d0, tb, te, rst, s1, s2, s3, run | 3 fF each |
+| off0 to off7 (NAND2 to driver) | 2 fF each |
+| LO0 to LO7 inside the cell | 3 fF each, besides the 20 fF bench load |
+
+### Power
+
+At ff_cold, 1.98 V and 1.6 GHz with 20 fF on each output the probe draws 2.227 mW from VDD, against 12.98 mW for the extracted lo8 and the 2.5 mW line of the architecture plan. `benches/probes/lo8lp.sh power` writes a copy of the netlist in which each group of instances takes VDD through its own 0 V source inside lo8, and reads the mean currents over one LO period after 20 clock periods.
+
+| Group | Instances | Power | Share |
+|---|---|---|---|
+| clock buffers | XCP1, XCP2, XCN1, XCN2 | 1.320 mW | 59.2 % |
+| ring latches | XL0 to XL7 | 0.288 mW | 12.9 % |
+| phase gates and drivers, with the 20 fF loads | XP0 to XP7 | 0.554 mW | 24.9 % |
+| the rest (token logic, synchroniser, rst and runb inverters) | XT1 to XT3, XS1 to XS4, XRI, XRN | 0.065 mW | 2.9 % |
+| total | | 2.227 mW | |
+
+The clock sources deliver a further 0.007 mW into the pins. The 0.55 mW of the phase gates includes about 0.25 mW that charges the eight 20 fF loads.
+
+### Timing and edges at 1.76 GHz
+
+`benches/probes/lo8lp.sh corners 1.76e9` runs `benches/lo8.sh corners` on the probe, with its criteria, and reads the edges of the judged LO period. The rise of LO_k is compared with the rise of LO0 plus k T/8 (T the LO period, four clock periods). The mean over the eight rises is then taken out, and the falls are treated the same way with their own mean, so the common delay and the dead time drop out.
+
+| Corner | Supply | Works | Least settling slack | Gap at VDD/2 | Gap at 0.4 V | Width at VDD/2 | Worst rise error | Worst fall error | Width spread | Supply current | Pin capacitance |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 V | yes | 99.5 ps | 49.8 ps | 17.9 ps | 234.1 to 234.2 ps | 0.07 ps | 0.07 ps | 0.1 ps | 1.118 mA | 4.52 fF |
+| tt | 1.62 V | yes | 60.7 ps | 66.0 ps | 31.8 ps | 217.7 to 218.2 ps | 0.23 ps | 0.10 ps | 0.5 ps | 0.987 mA | 4.41 fF |
+| ss_hot | 1.62 V | yes | 29.7 ps | 84.8 ps | 46.5 ps | 198.1 to 199.2 ps | 0.68 ps | 0.16 ps | 1.1 ps | 0.977 mA | 4.40 fF |
+| ff_cold | 1.98 V | yes | 143.0 ps | 35.1 ps | 8.3 ps | 248.8 to 249.0 ps | 0.08 ps | 0.08 ps | 0.2 ps | 1.236 mA | 4.60 fF |
+| ff_cold | 1.62 V | yes | 85.2 ps | 55.5 ps | 25.1 ps | 228.4 to 228.6 ps | 0.09 ps | 0.06 ps | 0.2 ps | 0.986 mA | 4.38 fF |
+
+The least settling slack at ss_hot is at stage 1 (29.7 ps), and stages 3 and 5 follow within 6 ps. The odd stages carry the token logic and the longer q wiring. At ss_hot the dead time takes 85 ps of each 284 ps eighth, so the pulses are 30 % shorter than an eighth. With rectangular windows of width w the harmonic content is c_h = sin(h pi w/T)/h, so 198 ps windows lower c_1/c_3 by 1.0 dB and c_1/c_5 by 3.5 dB against windows of a full eighth, which the HRR budget has to take at ss_hot. The extracted lo8 has windows of 160 to 215 ps there.
+
+### In the divider bench
+
+The divider bench's own measurement reads the probe as well. `bash benches/probes/lo8lp_divider.sh` runs `benches/divider.sp` on the probe netlist in place of the extracted lo8, with the corners of `benches/corners.sh` at 1.62 V, each corner in one ngspice run of its five releases and the power-up, and `benches/divider_measure.tcl` reads every transient:
+
+| Corner, 1.62 V | phases_ok | rise_error_ps | fall_error_ps | width_spread_ps | hrr_lo_db |
+|---|---|---|---|---|---|
+| tt | 1 in all six | 0.254 | 0.057 | 0.528 | 47.76 |
+| ss_hot | 1 in all six | 0.643 | 0.157 to 0.158 | 1.086 | 46.68 |
+| ff_cold | 1 in all six | 0.071 | 0.031 | 0.161 | 47.49 |
+
+hrr_lo_db stays within 1.2 dB of the 47.8 dB residual of the 5:7:5 counts, against the 36 dB that the plan asks. The edge errors agree with those of `lo8lp.sh corners` at 1.62 V within 0.05 ps, though the bench reads at 0.6 V and averages four periods. The three corners took 1 min 39 s.
+
+### Recovery
+
+`tclsh benches/probes/lo8_states.tcl benches/probes/lo8lp.spice` runs the same logic model on the probe, whose phase gate without PREVOFF is the AND of its stage and its clock. It finds the same figures as the model of `cells/lo8.spice`.
+
+| Start states, RSTB high | Starts | Never legal | Worst recovery |
+|---|---|---|---|
+| every ring state in both phases, run high | 512 | 0 | 6 half periods (3 clock periods) |
+| every ring and synchroniser state in both phases | 8192 | 0 | 6 half periods (3 clock periods) |
+
+The legal cycle is eight half periods long with exactly one phase high in each, in order 0 to 7. With RSTB low from any of the 8192 states the ring and the outputs are empty within 8 half periods, and after release the first phase high is LO0 in every case, in the sixth half period when RSTB is released with CKP low and in the fifth otherwise.
+
+### Edge sigma under mismatch
+
+`benches/probes/lo8lp.sh mismatch 40 1.62 1.76e9` runs the schematic bench's deck once a seed, seeds 1 to 40, with the kit's tt_mm section at 1.62 V and 1.76 GHz, and reads the edge errors of each sample as above. Every sample kept the eight phases with peaks above 90 % of VDD.
+
+| Edges | Sigma over 40 samples | Largest error in a sample |
+|---|---|---|
+| rises | 1.73 to 2.53 ps (LO0 the largest) | 6.53 ps |
+| falls | 0.89 to 1.21 ps | 3.57 ps |
+
+The worst edge sigma is 2.53 ps against the goal of 3 ps. With 40 samples a sigma is known to about 11 %, and the same seeds gave 2.27 ps on the netlist before the synchroniser and token gate were resized, because the draws move with the device count. The eight widths of one sample differ by up to 10.8 ps. The rises vary twice as much as the falls, because they follow the slow clock rise and the two-nfet stack that make the dead time. The phase gates are sized for this figure. With the NAND2 nfets at 1.5 um, the clock pfet at 2 um, the driver at 3/3 um and a 4/5 um last clock stage, the same 40 seeds gave 3.34 ps at 1.95 mW.
+
+### Reset release
+
+`bash benches/probes/lo8lp.sh release CORNER 1.62 1.76e9` runs the release sweep of `benches/lo8.sh` on the probe (28 points across one clock period and ten bisection steps onto the point where the first flop just misses its edge).
+
+- At tt every point and every bisection step gave LO0 first, all outputs low until then, the order 0 to 7 after it and a working steady period. LO0 came 2.43 to 3.43 clock periods after the release. The step lies about 330 ps after the CKP rising pin edge, and on both sides of it LO0 rose at its own clock edge (5421.5 or 5989.7 ps). The last pair of bisected releases lay 35 fs apart, and the first flop's hesitation delayed LO0 by 0.35 ps at most.
+- At ss_hot every point and every bisection step gave the same result, with LO0 2.52 to 3.52 clock periods after the release. The step lies about 322 ps after the CKP rising pin edge. Near it the first flop's hesitation reaches the ring, and in the bisection step 9 (release at 4032.569 ps) the first LO0 rose 10.1 ps after its clock edge. Stage 0 was then still settling when ckb opened, so that first pulse was set by q0 and not by the clock. The following pulses were on time. The release path (run, runb, d0 and stage 0 within one clock period) has the least margin of the probe at ss_hot, and its latches are the ones to widen first.
+- At ff_cold every point and every bisection step gave the same result, with LO0 2.37 to 3.37 clock periods after the release. The step lies about 328 ps after the CKP rising pin edge, and near it the first flop's hesitation delayed LO0 by 0.02 ps at most.
+
+### Runs
+
+Every run used one ngspice thread (`benches/corners.sh`), the corners of `benches/corners.sh`, 35 ps clock edges and 20 fF on each output, on `benches/probes/lo8lp.spice` with its wiring estimate.
+
+| Figures | Command |
+|---|---|
+| power by group at ff_cold, 1.98 V, 1.6 GHz | `bash benches/probes/lo8lp.sh power ff_cold 1.98 1.6e9` |
+| slack, gaps, widths, edge errors, current and pin capacitance at 1.76 GHz | `bash benches/probes/lo8lp.sh corners 1.76e9` |
+| edge sigma over 40 samples | `bash benches/probes/lo8lp.sh mismatch 40 1.62 1.76e9` |
+| recovery enumeration | `tclsh benches/probes/lo8_states.tcl benches/probes/lo8lp.spice` |
+| reset release | `bash benches/probes/lo8lp.sh release CORNER 1.62 1.76e9` |
+| phases_ok, edge errors and hrr_lo_db in the divider bench | `bash benches/probes/lo8lp_divider.sh` |
+
+`run=FOLDER` keeps a run's decks and logs, and `cell=FILE` runs the driver on another netlist of lo8. A steady run of the probe takes about 20 s of analysis time, a mismatch sample about 70 s and the enumeration about 150 s.
+
+### Not yet run
+
+- The transistor-level starts without reset. `cell=benches/probes/lo8lp.spice bash benches/lo8.sh powerup CORNER 1.62 1.76e9` applies to the probe, whose latch storage nodes have the names that mode sets.
+- The maximum clock and the duty-cycle runs (`benches/lo8.sh maximum` and `duty` with `cell=`).
+- The dead time under mismatch. The smallest gap at 0.4 V is 8.3 ps at ff_cold and 1.98 V, where no samples have been run. The rise and fall sigmas at tt and 1.62 V together give about 2.8 ps on a gap, which at three sigma is the whole of that gap, although the gates are faster and should vary less at ff_cold.
+- A layout. The 40 fF on each clock net and the other capacitances are an estimate, and the figures hold only as far as the extracted wiring stays within it. Each extra fF on ck and ckb costs about 0.035 mW at ff_cold.
