@@ -41,6 +41,18 @@ proc pip::mixcore_rf_lo {switch k x switch_y rf_y lo_top} {
     label LO$k m2 [expr {$gx - 0.1}] [expr {$lo_top - 0.3}] [expr {$gx + 0.1}] [expr {$lo_top - 0.1}] [expr {[lsearch $ports LO$k] + 1}]
 }
 
+# Rp of the given value placed left of the first capacitor, its top 2 um under the RF bus;
+# returns the resistor's info and its origin
+proc pip::mixcore_rp {name ohms left rf_y} {
+    set rp [res_array -ohms $ohms -name ${name}_rp]
+    load_cell $name
+    lassign [dict get $rp outline] ox1 oy1 ox2 oy2
+    set x [grid [expr {$left - 3.0 - $ox2}]]
+    set y [grid [expr {$rf_y - 2.0 - $oy2}]]
+    place ${name}_rp rp $x $y
+    return [list $rp $x $y]
+}
+
 # RF bus on metal 3 across the top and VSS bus on the given metal across the bottom, from
 # left to right, with their port labels at the left end
 proc pip::mixcore_buses {left right rf_y vss_y vss_metal} {
@@ -127,12 +139,8 @@ proc pip::mixcore {args} {
     }
 
     # RP: left of the first capacitor, P plate up to the RF bus, N plate and the ring down to the VSS bus
-    set rp [res_array -ohms [dict get $params rp] -name ${name}_rp]
-    load_cell $name
+    lassign [mixcore_rp $name [dict get $params rp] $cx1 $rf_y] rp rpx rpy
     lassign [dict get $rp outline] ox1 oy1 ox2 oy2
-    set rpx [grid [expr {$cx1 - 3.0 - $ox2}]]
-    set rpy [grid [expr {$rf_y - 2.0 - $oy2}]]
-    place ${name}_rp rp $rpx $rpy
     lassign [dict get $rp terminals P] tx1 ty1 tx2 ty2
     via_plate m2 m3 [expr {$rpx + $tx1 + $edge}] [expr {$rpy + $ty1 + $edge}] \
                     [expr {$rpx + $tx2 - $edge}] [expr {$rpy + $ty2 - $edge}]
@@ -214,12 +222,8 @@ proc pip::mixcore_ihp {size name} {
 
     # RP: left of the first capacitor, P plate up to the RF bus, N plate and the ring down to
     # the VSS bus
-    set rp [res_array -ohms [dict get $params rp] -name ${name}_rp]
-    load_cell $name
+    lassign [mixcore_rp $name [dict get $params rp] $cx1 $rf_y] rp rpx rpy
     lassign [dict get $rp outline] ox1 oy1 ox2 oy2
-    set rpx [grid [expr {$cx1 - 3.0 - $ox2}]]
-    set rpy [grid [expr {$rf_y - 2.0 - $oy2}]]
-    place ${name}_rp rp $rpx $rpy
     # The rsil heads are narrower than a via plate with its edge, so each terminal takes a row
     # of vias one via high along its middle.
     set via [rule via2]
