@@ -172,8 +172,10 @@ The BB capacitors set the pole to 27 MHz at tt on the schematic with the stand-i
 | mixcore_s1, stand-in | 26.8 MHz | 19.1 MHz | 34.4 MHz |
 | mixcore_s5, schematic alone | 33.7 MHz | 25.2 MHz | 42.4 MHz |
 | mixcore_s1, schematic alone | 28.7 MHz | 20.1 MHz | 37.4 MHz |
+| mixcore_s5, extracted, Rp of 34.5 um | 30.5 MHz | 23.4 MHz | 37.5 MHz |
+| mixcore_s1, extracted, Rp of 34.5 um | 28.7 MHz | 20.1 MHz | 37.5 MHz |
 
-From `ihp_pole.sh`, which took 23 to 25 s of analysis a run. The odd node BB1 of size 5 reads the same pole as BB0 within 0.05 %. At ss_hot the pole of size 5 gives a time constant of 7.5 ns, so the 60 ns settling of rf_max is 8.0 time constants. Because the Gm input dominates the node at size 5, the BB capacitor must change with the Gm count to hold the pole.
+The schematic rows are from `ihp_pole.sh`, which took 23 to 25 s of analysis a run, with the 37 um Rp of the study. The extracted rows are from `signoff sim signoff/frontend_ihp.toml bb_pole`, the same deck as a bench without a row on the cores extracted for the sign-off (`mixcore_s5` with wire resistance), which took 1 min 32 s for the three corners. The odd node BB1 of size 5 reads the same pole as BB0 within 0.05 %. At ss_hot the pole of size 5 gives a time constant of 7.5 ns, so the 60 ns settling of rf_max is 8.0 time constants. Because the Gm input dominates the node at size 5, the BB capacitor must change with the Gm count to hold the pole.
 
 ## Layout
 
@@ -272,11 +274,10 @@ The header of run.sp at ss_hot reads as follows. At tt the sections are mos_tt, 
 The extracted core replaces the stand-in for S11, gain, Rp and the switch path (section Extracted core). The following still rest on estimates.
 
 - The Gm load is the estimated unit of `ihp_gm_load.sp`, not a drawn SG13G2 unit. The Rp rule and the BB capacitors must be run again with the drawn unit and its count.
-- The baseband pole comes from the schematic with the stand-in. `benches/probes/ihp_bb_pole.sp` has not been run on the extraction.
+- The baseband pole of the extraction holds the estimated Gm load (section Baseband capacitor and pole).
 - Rsw against the floor, the rsil figures, the cap_cmim capacitance and the mismatch sigmas are model figures and do not depend on the layout.
 
 ## Open points
 
 - The Rp rule and the BB capacitors with the SG13G2 Gm unit and its count.
 - The 6.3 ohm that the wiring adds to Rp at tt, which is not yet traced.
-- The baseband pole of the extracted cores.
