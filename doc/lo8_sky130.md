@@ -377,3 +377,43 @@ Every run used one ngspice thread (`benches/corners.sh`), the corners of `benche
 - The maximum clock and the duty-cycle runs (`benches/lo8.sh maximum` and `duty` with `cell=`).
 - The dead time under mismatch. The smallest gap at 0.4 V is 8.3 ps at ff_cold and 1.98 V, where no samples have been run. The rise and fall sigmas at tt and 1.62 V together give about 2.8 ps on a gap, which at three sigma is the whole of that gap, although the gates are faster and should vary less at ff_cold.
 - A layout. The 40 fF on each clock net and the other capacitances are an estimate, and the figures hold only as far as the extracted wiring stays within it. Each extra fF on ck and ckb costs about 0.035 mW at ff_cold.
+
+## Floorplan of the compact lo8
+
+The layout step draws the low-power schematic in two rows of cells that face a short clock channel between them. This section gives the placement and the wiring it implies on each net, against the wiring estimate that `benches/probes/lo8lp.spice` carries. The figures are estimates from two measured inputs, not from a drawn cell:
+
+- Magic's extraction of parallel metal 3 tracks, 0.6 um wide and 0.4 um apart, gives 0.144 fF/um for a track with one neighbour and 0.198 fF/um for a track between two (`benches/probes/m3_track_cap.tcl`).
+- The drawn cells of today's lo8 carry their own clock wiring inside them, from signoff's pex at 21f4139: 4.15 and 3.78 fF on CK and CKB of `lo8_latch`, 3.42 and 3.21 fF of `lo8_latch_reset`, and 6.74 fF on C of `lo8_phase`. These cells are 15 to 23 um tall and take every pin down to metal 4 stubs at their bottom edge.
+
+### Placement
+
+- The top row holds the four synchroniser latches and stages 0 to 3 with their phase gates. The bottom row holds stages 7 to 4 with their phase gates and the token gate under stage 0. Each stage's latch stands beside its phase gate, and stage k of one row faces stage 7 - k of the other, so every q net runs to a neighbour or across the channel.
+- ck and ckb run side by side along the channel, with VSS tracks on their outer sides as shields. Both are the same length on the same layer with the same neighbours, and the two rows put mirror-image loads on them, so ck and ckb form a matched pair as the schematic's equal loads assume.
+- Each clocked cell takes its clock inputs at its channel-side edge, so that a clock drop is about 2 um long.
+- With cells about 4 um wide and 0.4 um apart, a row of eight clocked cells and their phase gates is about 40 um long, and so is the channel.
+
+### Wiring on the clock nets
+
+Each clock reaches 12 latches (every latch of the ring and the synchroniser takes both clocks) and 4 phase gates, 16 drops in all.
+
+| Part, on ck and on ckb | Estimate |
+|---|---|
+| channel track, 40 um beside the other clock and a VSS shield | 8 fF at 0.198 fF/um |
+| 16 drops of about 2 um | 5 fF at 0.144 fF/um |
+| inside the 16 cells | at most 27 fF, 1.7 fF a cell |
+| total | at most 40 fF, the probe's assumption |
+
+Cells drawn like today's, with about 3.5 fF a latch and 6.7 fF a phase gate inside, would put about 69 fF on each clock before the channel. The compact cells must therefore keep their clock wiring to about 1.7 fF each. Today's cells run each clock as a metal 3 column over the full cell height down to a metal 4 stub, which is where their 3 to 4 fF goes. A cell whose clocked devices sit at its channel-side edge, with their gates joined on poly or metal 1, avoids that.
+
+### Other nets
+
+| Net | Probe's estimate | Implied by the placement |
+|---|---|---|
+| q0, q2, q4, q6, q7 | 5 fF | about 10 um to the next latch, the phase gate and across the channel, 1.5 to 2 fF of track and 2 to 3 fF inside the cells |
+| q1, q3, q5 | 8 fF | the same and the token gate's inputs under stage 0, up to 20 um more |
+| d0, tb, te, runb and the synchroniser nets | 3 to 5 fF | within the token gate's and the synchroniser's corner of the rows |
+| off0 to off7 | 2 fF | inside each phase gate, between the NAND2 and its driver |
+| LO0 to LO7 | 3 fF | from the driver to the cell's outer edge, where rfcore's drivers take them |
+| cp1, cn1 | 3 fF | the first buffer stage beside the second at the channel's end |
+
+The token-gate inputs on q1, q3 and q5 are the longest of the ring's nets. The layout step must measure them and every clock net in pex, run the probe's figures again on the extraction, and widen the stages whose slack it takes.
