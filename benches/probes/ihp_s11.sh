@@ -23,7 +23,7 @@ s11_core () {
 }
 
 # RP HALVED
-# The fault doubles the segments, as tests/faults/rp_halved.patch does on SKY130.
+# The fault doubles the segments, as tests/faults/rp_halved.patch does in both kits.
 halved_copy () {
     awk '{ print } $1 ~ /^XRP[0-9]+$/ { $1 = $1 "H"; print }' "$1" > "$2"
 }

@@ -5,6 +5,7 @@ namespace eval ::pip::k {
     variable layers
     variable device
     variable extra
+    variable library sg13g2
 
     # SG13G2 has no local interconnect: contacts land on metal 1, so li is metal 1 and the
     # mcon between them is not drawn.
@@ -113,35 +114,9 @@ namespace eval ::pip::k {
         res_segments    16
         res_space       0.48
     }
-}
 
-proc ::pip::k::layer {name} {
-    variable layers
-    if {![info exists layers($name)]} {
-        error "pip: ihp has no layer '$name'"
-    }
-    return $layers($name)
-}
-
-proc ::pip::k::generator {name} {
-    variable device
-    return sg13g2::$device($name)
-}
-
-proc ::pip::k::model {name} {
-    variable device
-    return $device($name)
-}
-
-proc ::pip::k::generator_options {name} {
-    variable extra
-    if {![info exists extra($name)]} {
-        return {}
-    }
-    if {$name eq "res"} {
-        return [concat [list w [::pip::rule res_w]] $extra($name)]
-    }
-    return $extra($name)
+    # rsil drawn at the width that res_w gives
+    set extra(res) [concat [list w $rule(res_w)] $extra(res)]
 }
 
 # Netlist values: lengths in metres, and rsil with its width

@@ -4,6 +4,7 @@ namespace eval ::pip::k {
     variable rule
     variable layers
     variable device
+    variable library sky130
 
     array set layers {
         li li  m1 metal1  m2 metal2  m3 metal3  m4 metal4  m5 metal5
@@ -123,37 +124,6 @@ namespace eval ::pip::k {
         hres_lmin       0.5
         hres_lmax       60.0
     }
-}
-
-proc ::pip::k::layer {name} {
-    variable layers
-    if {![info exists layers($name)]} {
-        error "pip: sky130 has no layer '$name'"
-    }
-    return $layers($name)
-}
-
-proc ::pip::k::generator {name} {
-    variable device
-    return sky130::$device($name)
-}
-
-proc ::pip::k::model {name} {
-    variable device
-    return $device($name)
-}
-
-proc ::pip::k::generator_options {name} {
-    return {}
-}
-
-# Netlist values: lengths in um under the kit's scale option, a resistor by its length alone
-proc ::pip::k::spice_value {key value} {
-    return $value
-}
-
-proc ::pip::k::res_params {kind l} {
-    return [dict create l $l]
 }
 
 # Ring on the centre line x1 y1 x2 y2: tap diffusion, its contacts, li, mcon and metal 1.

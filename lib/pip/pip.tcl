@@ -25,12 +25,52 @@ proc pip::use_kit {name} {
     if {$name ni {sky130 ihp}} {
         error "pip: unknown kit '$name' (known: sky130, ihp)"
     }
-    # A fresh namespace, so that no rule or layer of the kit used before stays behind
+    # A fresh namespace, so that no rule or layer of the kit used before stays behind, with the
+    # accessors of pip::kit_accessors, which an adapter may override.
     catch {namespace delete ::pip::k}
-    namespace eval ::pip::k {}
+    namespace eval ::pip::k {
+        variable extra
+        array set extra {}
+    }
+    kit_accessors
     source [file join $dir kit_$name.tcl]
     set kit $name
     return $name
+}
+
+# Layer, generator, model and generator options from the adapter's arrays (layers, device and
+# extra) and its generator namespace (library); netlist values as written unless the adapter
+# says otherwise.
+proc pip::kit_accessors {} {
+    proc ::pip::k::layer {name} {
+        variable layers
+        if {![info exists layers($name)]} {
+            error "pip: $::pip::kit has no layer '$name'"
+        }
+        return $layers($name)
+    }
+    proc ::pip::k::generator {name} {
+        variable device
+        variable library
+        return ${library}::$device($name)
+    }
+    proc ::pip::k::model {name} {
+        variable device
+        return $device($name)
+    }
+    proc ::pip::k::generator_options {name} {
+        variable extra
+        if {![info exists extra($name)]} {
+            return {}
+        }
+        return $extra($name)
+    }
+    proc ::pip::k::spice_value {key value} {
+        return $value
+    }
+    proc ::pip::k::res_params {kind l} {
+        return [dict create l $l]
+    }
 }
 
 proc pip::kit {} {
