@@ -4,7 +4,7 @@ lo8 turns a differential clock at 4 f_LO into eight LO phases, each high for one
 
 | Port | Direction | Description |
 |---|---|---|
-| CKP, CKN | input | differential clock at 4 f_LO, CMOS levels, 6.7 to 7.0 fF each extracted (3.3 to 3.5 fF in the schematic) |
+| CKP, CKN | input | differential clock at 4 f_LO, CMOS levels, complementary, 50 % duty, 6.7 to 7.0 fF each extracted (3.3 to 3.5 fF in the schematic). The divider rows hold with exactly 50 % at both pins from ideal sources. lo8 does not correct duty, and at ss_hot and 1.76 GHz a duty error of a few percent at one pin drops phases of the extracted cell |
 | RSTB | input | reset, active low, asynchronous at the pin |
 | LO0 to LO7 | output | LO phases in order 0 to 7, each rated for 20 fF |
 | VDD, VSS | supply | |
@@ -25,7 +25,7 @@ We took 20 fF as the load on each output. That is our estimate of the input of t
 
 A stage must settle within half a clock period before the opposite phase opens (case R8). The schematic bench `benches/lo8_schematic.sp`, run by `benches/lo8.sh`, reads for every stage and both directions the time from the stage output crossing 90 % (10 % when falling) of VDD to the opening edge of the opposite buffered clock. A run is taken to work only when all sixteen slacks are positive. It must also show the eight phases in order, each rise half a period after the previous one within 25 %, exactly one pulse per phase in four clock periods, a peak above 90 % of VDD and a positive gap at VDD/2 and at 0.4 V.
 
-The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, and the divider rows run there. The schematic column gives the highest working clock found by eight bisection steps between 1 and 5 GHz (resolution 16 MHz). The schematic tables in this note are of commit 3e886ce, whose token gate differs from the present one (section Runs). The extracted cell is the one that counts. At ss_hot and 1.62 V it works at 1.76 GHz with 5.2 ps of settling slack (section Timing of the extracted lo8).
+The stated maximum clock is 1.76 GHz, 10 % above 1.6 GHz, at tt, ss_hot and ff_cold, where the divider rows run. At ss, -40 C and 1.62 V the extracted cell fails at 1.76 GHz in some mismatch samples, with LO1, LO3 and LO7 missing. The schematic column gives the highest working clock found by eight bisection steps between 1 and 5 GHz (resolution 16 MHz). The schematic tables in this note are of commit 3e886ce, whose token gate differs from the present one (section Runs). The extracted cell is the one that counts. At ss_hot and 1.62 V it works at 1.76 GHz with 5.2 ps of settling slack (section Timing of the extracted lo8).
 
 | Corner | Supply | Schematic maximum clock | Schematic slack at 1.76 GHz |
 |---|---|---|---|
