@@ -9,7 +9,7 @@ MAGICRC_ihp = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LARGEST_max = mixcore_s5
 LARGEST_min = mixcore_s1
 
-.PHONY: all sky130 ihp test rings check signoff pending clean check_tests
+.PHONY: all sky130 ihp test rings wide check signoff pending clean check_tests
 
 all: sky130 ihp
 
@@ -26,6 +26,11 @@ test:
 rings:
 	$(PYTHON) checks/rings.py --kit $(KIT) --config signoff/frontend_$(KIT).toml
 
+# Space beside wide metal on every cell of the kit's sign-off configuration, where the kit's
+# deck does not report it (doc/wide_space_check.md); SG13G2 only
+wide:
+	$(PYTHON) checks/wide_space.py --kit $(KIT) --config signoff/frontend_$(KIT).toml
+
 signoff:
 	signoff run signoff/frontend_$(KIT).toml -D largest=$(LARGEST_$(SIZE))
 
@@ -35,11 +40,15 @@ pending:
 
 # Kits with a sign-off configuration of their own
 SIGNOFF_KITS = $(patsubst signoff/frontend_%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/frontend_*.toml)))
-CHECK_PARTS = tests $(addprefix rings_,$(SIGNOFF_KITS)) $(addprefix signoff_,$(SIGNOFF_KITS))
+# Kits whose drawn cells the wide-metal space check reads
+WIDE_KITS = ihp
+CHECK_PARTS = tests $(addprefix rings_,$(SIGNOFF_KITS)) $(addprefix wide_,$(WIDE_KITS)) \
+    $(addprefix signoff_,$(SIGNOFF_KITS))
 
-# What CI runs. The tests, the ring checks and every kit's sign-off start at once, so that one
-# kit's drawn checks overlap the other's simulations. Each part leaves its output and exit code
-# in build/check; a part without an exit code has failed. The test summary is printed last.
+# What CI runs. The tests, the ring checks, the wide-metal space check and every kit's sign-off
+# start at once, so that one kit's drawn checks overlap the other's simulations. Each part
+# leaves its output and exit code in build/check; a part without an exit code has failed. The
+# test summary is printed last.
 check: all
 	@rm -rf build/check && mkdir -p build/check
 	@$(MAKE) --no-print-directory -j -k $(addprefix check_,$(CHECK_PARTS)); true
@@ -58,6 +67,10 @@ check_tests:
 check_rings_%:
 	@start=$$(date +%s); $(MAKE) --no-print-directory rings KIT=$* > build/check/rings_$*.out 2>&1; echo $$? > build/check/rings_$*.rc; \
 	    echo "wall time: $$(($$(date +%s) - start)) s" >> build/check/rings_$*.out
+
+check_wide_%:
+	@start=$$(date +%s); $(MAKE) --no-print-directory wide KIT=$* > build/check/wide_$*.out 2>&1; echo $$? > build/check/wide_$*.rc; \
+	    echo "wall time: $$(($$(date +%s) - start)) s" >> build/check/wide_$*.out
 
 check_signoff_%:
 	@start=$$(date +%s); signoff run signoff/frontend_$*.toml > build/check/signoff_$*.out 2>&1; echo $$? > build/check/signoff_$*.rc; \

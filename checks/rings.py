@@ -241,6 +241,15 @@ def cells_of(config):
     return [(cell, library["layout"].replace("{cell}", cell)) for cell in library["cells"]]
 
 
+# The cells of a configuration, else the GDS files given, each named by its file.
+def targets_of(config, layouts):
+    targets = cells_of(config) if config else \
+        [(os.path.splitext(os.path.basename(path))[0], path) for path in layouts]
+    if not targets:
+        raise Broken("nothing to check")
+    return targets
+
+
 def main():
     parser = argparse.ArgumentParser(description="guard-ring check")
     parser.add_argument("--kit", required=True)
@@ -253,13 +262,9 @@ def main():
         return 2
     kit = KITS[arguments.kit]
     try:
-        targets = cells_of(arguments.config) if arguments.config else \
-            [(os.path.splitext(os.path.basename(path))[0], path) for path in arguments.layouts]
+        targets = targets_of(arguments.config, arguments.layouts)
     except Broken as error:
         print(f"rings: {error}")
-        return 2
-    if not targets:
-        print("rings: nothing to check")
         return 2
 
     failed = 0

@@ -95,6 +95,67 @@ test mirror-7 {1:4: the diode in the middle, four outputs, dummies wholly on VSS
 
 # DRAWN IN MAGIC
 
+# STRAP BANDS
+
+# Edges and gaps of the bands, top to bottom, as {y1 y2} then each gap below a band.
+proc band_gaps {bands} {
+    set gaps {}
+    set below ""
+    dict for {net span} $bands {
+        lassign $span y1 y2
+        if {$below ne ""} {
+            lappend gaps [format %.3f [expr {$below - $y2}]]
+        }
+        set below $y1
+    }
+    return $gaps
+}
+
+# By hand on SG13G2 (inset 0.11, strap_gap 0.22, m2_wide 0.3, m2_wide_s 0.24, grid 0.005): at
+# w 2 three bands with 0.22 um gaps would be (1.78 - 0.44) / 3 = 0.447 um, wider than 0.3 um,
+# so the gaps grow to 0.24 um and the bands are (1.78 - 0.48) / 3 = 0.433 um, 0.43 um on the
+# grid, centred: 0.455 to 0.885, -0.215 to 0.215 and -0.885 to -0.455.
+test bands-1 {SG13G2: three wide bands at w 2 keep 0.24 um between them} -body {
+    pip::use_kit ihp
+    set bands [pip::strap_bands {DA S DB} 2]
+    list $bands [band_gaps $bands]
+} -cleanup {
+    pip::use_kit sky130
+} -result {{DA {0.455 0.885} S {-0.215 0.215} DB {-0.885 -0.455}} {0.240 0.240}}
+
+test bands-2 {SG13G2: at the strap minimum, w 1.56, the bands are 0.3 um and keep 0.22 um} -body {
+    pip::use_kit ihp
+    band_gaps [pip::strap_bands {DA S DB} 1.56]
+} -cleanup {
+    pip::use_kit sky130
+} -result {0.220 0.220}
+
+# At w 1.6 the 0.22 um gaps leave 0.313 um bands, and 0.24 um gaps 0.3 um ones, which are not
+# wide: the bands are held at 0.3 um and the gaps take the rest.
+test bands-3 {SG13G2: where the wide gap would leave bands of 0.3 um, they are 0.3 um high} -body {
+    pip::use_kit ihp
+    set bands [pip::strap_bands {DA S DB} 1.6]
+    list $bands [band_gaps $bands]
+} -cleanup {
+    pip::use_kit sky130
+} -result {{DA {0.390 0.690} S {-0.150 0.150} DB {-0.690 -0.390}} {0.240 0.240}}
+
+test bands-4 {SG13G2: the two mirror bands at w 2 keep 0.24 um} -body {
+    pip::use_kit ihp
+    band_gaps [pip::strap_bands {VSS OUT} 2]
+} -cleanup {
+    pip::use_kit sky130
+} -result {0.240}
+
+test bands-5 {SKY130: bands under 3 um keep the 0.2 um strap gap, as drawn before} {
+    set bands [pip::strap_bands {DA S DB} 2.5]
+    list $bands [band_gaps $bands]
+} {{DA {0.515 1.150} S {-0.315 0.315} DB {-1.150 -0.515}} {0.200 0.200}}
+
+test bands-6 {SKY130: bands wider than 3 um keep 0.28 um (met2.3b)} {
+    band_gaps [pip::strap_bands {DA S DB} 11]
+} {0.280 0.280}
+
 test drawn-1 {both primitives write their views and the netlist that drew them} -setup {
     set out [makeDirectory pairs1_out]
 } -body {

@@ -84,7 +84,9 @@ namespace eval ::pip::k {
         ring_margin     0.10
     }
 
-    # Any metal wider than 0.3 um keeps 0.24 um (M1.e, Mn.e).
+    # Metal wider than m2_wide keeps m2_wide_s from its neighbours. Metals 2 to 5 keep 0.24 um
+    # beside a line wider than 0.39 um over a run of more than 1.0 um (Mn.e), metal 1 0.22 um
+    # beside one wider than 0.3 um (M1.e); 0.3 um and 0.24 um meet both at any run.
     array set rule {
         m2_wide         0.3
         m2_wide_s       0.24

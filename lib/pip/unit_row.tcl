@@ -28,12 +28,35 @@ proc pip::strap_wmin {count} {
     return [format %g [grid $width]]
 }
 
-# Bands across the diffusion, top to bottom: net to {y1 y2}.
+# Bands across the diffusion, top to bottom: net to {y1 y2}. Bands wider than m2_wide keep
+# m2_wide_s between them (Mn.e on SG13G2). Where that wider gap would leave them no wider than
+# m2_wide, they are m2_wide high and the room left goes into the gaps. Such bands and gaps are
+# whole grid steps, centred within the insets.
 proc pip::strap_bands {nets w} {
     set count [llength $nets]
     set gap [rule strap_gap]
     set height [expr {($w - 2 * [rule strap_inset] - ($count - 1) * $gap) / $count}]
     set top [expr {$w / 2.0 - [rule strap_inset]}]
+    if {$count > 1 && $height > [rule m2_wide] + 1e-9} {
+        set step [rule grid]
+        set high [expr {int(floor($top / $step + 1e-6))}]
+        set room [expr {2 * $high}]
+        set wide_gap [expr {int(round(max($gap, [rule m2_wide_s]) / $step))}]
+        set steps [expr {($room - ($count - 1) * $wide_gap) / $count}]
+        if {$steps * $step > [rule m2_wide] + 1e-9} {
+            set gap_steps $wide_gap
+        } else {
+            set steps [expr {int(round([rule m2_wide] / $step))}]
+            set gap_steps [expr {($room - $count * $steps) / ($count - 1)}]
+        }
+        set bands [dict create]
+        set y [expr {$high - ($room - $count * $steps - ($count - 1) * $gap_steps) / 2}]
+        foreach net $nets {
+            dict set bands $net [list [grid [expr {($y - $steps) * $step}]] [grid [expr {$y * $step}]]]
+            set y [expr {$y - $steps - $gap_steps}]
+        }
+        return $bands
+    }
     set bands [dict create]
     foreach net $nets {
         dict set bands $net [list [grid [expr {$top - $height}]] [grid $top]]

@@ -7,8 +7,9 @@ pipmixcells is a Magic Tcl library of layout primitives (the package `pip`) and 
 | Command | Does |
 |---|---|
 | `make` | builds every layout, netlist and LEF view of both kits into `build/sky130` and `build/ihp` (`make sky130` or `make ihp` for one kit) |
-| `make check` | what CI runs: builds, then starts the project's tests, the guard-ring check of each kit and `signoff run` on each kit's configuration (`signoff/frontend_sky130.toml` and `signoff/frontend_ihp.toml`) at once, waits for all, prints their output and `signoff/pending`, and fails when any of them fails |
+| `make check` | what CI runs: builds, then starts the project's tests, the guard-ring check of each kit, the wide-metal space check of SG13G2 and `signoff run` on each kit's configuration (`signoff/frontend_sky130.toml` and `signoff/frontend_ihp.toml`) at once, waits for all, prints their output and `signoff/pending`, and fails when any of them fails |
 | `make rings KIT=sky130` or `KIT=ihp` | the guard-ring check on every built cell of the kit (`doc/guard_ring_check.md`) |
+| `make wide KIT=ihp` | the wide-metal space check on every built SG13G2 cell (`doc/wide_space_check.md`) |
 
 `.ci/run` installs the Debian packages it needs (tcl, tcllib, make), stops if a tool that the project calls by name is missing (magic, signoff, ngspice, tclsh, make, bash, timeout, grep, tee, awk, sed), and then calls `make check`.
 
@@ -18,7 +19,7 @@ These are on the chip machine image and are not installed by the project:
 
 - Magic 8.3 with the sky130A and ihp-sg13g2 technologies under `$PDK_ROOT` (default `/opt/pdk`)
 - ngspice 45, for the benches and the project's tests
-- a Python 3.11 with KLayout's module, named by `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset), for the guard-ring check
+- a Python 3.11 with KLayout's module, named by `$PYTHON_EXE` (`.ci/run` takes `/opt/eda/bin/python3` when it is unset), for the guard-ring check and the wide-metal space check
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout
@@ -32,7 +33,7 @@ These are on the chip machine image and are not installed by the project:
 | `cells/` | hand-written SPICE schematics of the front-end cells, the SG13G2 ones in `cells/ihp/` |
 | `benches/` | ngspice decks; `benches/probes/` holds short studies behind the design notes |
 | `signoff/` | the configuration per kit, the locked limits and the pending list |
-| `checks/` | the guard-ring check, in Python with KLayout's module |
+| `checks/` | the guard-ring check and the wide-metal space check, in Python with KLayout's module |
 | `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` and `tests/faults/` |
 | `doc/` | design notes |
 
@@ -42,7 +43,7 @@ These are on the chip machine image and are not installed by the project:
 |---|---|
 | primitive | `lib/pip/NAME.tcl` with the drawing procedure `pip::NAME` and `pip::NAME_cell`, which writes the views and the netlist under `build/KIT/` (`pip::write_cell` does both). The file joins the list of primitives that `lib/pip/pip.tcl` sources. `lib/pip/pkgIndex.tcl` loads only `pip.tcl` and does not change. A call in `build_all` of `build.tcl` builds each cell, and the procedure gets a row in the Primitives table below. Its tests go into a `.test` file in `tests/`, which `tests/all.tcl` runs |
 | block | `lib/pip/blocks/NAME.tcl`, in the list of blocks that `lib/pip/pip.tcl` sources after the blocks it uses, and otherwise as a primitive |
-| kit | the adapter `lib/pip/kit_KIT.tcl`, with the kit's layers, devices and rules in `::pip::k` and the procedures `layer`, `generator`, `model` and `ring_draw`. The kit's name goes into `pip::use_kit` and its Magic technology into `pip::kit_of_tech` in `lib/pip/pip.tcl`, with tests `kit-1` to `kit-4` in `tests/kit.test`. The `Makefile` needs `MAGICRC_KIT` and a target named after the kit, which `all` must name. `signoff/frontend_KIT.toml` includes the locked `signoff/frontend_KIT.limits.toml` on its first line, and `checks/rings.py` needs the kit in `KITS` |
+| kit | the adapter `lib/pip/kit_KIT.tcl`, with the kit's layers, devices and rules in `::pip::k` and the procedures `layer`, `generator`, `model` and `ring_draw`. The kit's name goes into `pip::use_kit` and its Magic technology into `pip::kit_of_tech` in `lib/pip/pip.tcl`, with tests `kit-1` to `kit-4` in `tests/kit.test`. The `Makefile` needs `MAGICRC_KIT` and a target named after the kit, which `all` must name. `signoff/frontend_KIT.toml` includes the locked `signoff/frontend_KIT.limits.toml` on its first line, and `checks/rings.py` needs the kit in `KITS`. Where the kit's deck misses its wide-metal space rules, as SG13G2's does, `checks/wide_space.py` takes the rules in its `KITS` and the kit joins `WIDE_KITS` in the `Makefile` |
 | bench | `benches/NAME.sp`, to which signoff adds the models, VDD and the temperature, and a `[[bench]]` entry with `name` and `deck` (and `post` for a measurement script) in `signoff/frontend_KIT.toml`. It gets a row in the Benches table below, and its cost goes into `doc/budget.md` before a row holds it. The rows are the `[[spec]]` entries of the locked limits file, each naming its figure as `BENCH.FIGURE` |
 | cell | the call that draws it in `build.tcl` and its name in `[library] cells` of `signoff/frontend_KIT.toml`, which also puts it in `make rings`. A cell with a hand-written schematic has that schematic in `cells/` and a `[[cell]]` entry with `name` and `schematic` (and `parasitics = "rc"` where wire resistance matters). Any other cell is checked against the netlist that its procedure writes under `build/KIT/spice/` |
 
@@ -72,7 +73,7 @@ In `cc_pair` and `mirror` a unit is two fingers about one drain strip, with a so
 
 The signed-off grid is `pip_switch_array_u1`, `_u4` and `_u12` (w 3, l 0.15, two dummies); `pip_cc_pair_abba_u2`, `_abba_u4`, `_abab_u2`, `_abab_u4`, `pip_mirror_1to1` and `_1to4` (w 2.5, l 0.5, two dummies); `pip_res_array_r50` and `_r1000`; `pip_guard_ring_p` and `_n` (a one-finger switch in its ring, with an outer n ring for `_n`); the mixer core at the smallest and largest sizes, `mixcore_s1` and `mixcore_s5`; `gm_unit`, `gm_replica` and `gm_bias`, checked against `cells/gm_unit.spice` and `cells/gm_bias.spice`; and the Gm array of one weight set at the smallest size, `gm_s1`, checked against `cells/gm_s1.spice`; and the cells of lo8: the latches `lo8_latch`, `lo8_latch_x2`, `lo8_latch_x3` and `lo8_latch_reset`, the inverters `lo8_inv_0p9`, `_2p5`, `_3`, `_8`, `_10`, `_39`, `_1p5` and `_1p1`, `lo8_nor2`, `lo8_nor4`, `lo8_token` and `lo8_phase`, each checked against the subcircuit of its name in `cells/lo8.spice`; and `lo8` itself, which the divider rows hold after extraction (`doc/lo8_sky130.md`).
 
-On SG13G2 the signed-off cells are the same thirteen primitive cells and the mixer cores `mixcore_s1` and `mixcore_s5` (`doc/mixcore_ihp.md`) under `build/ihp`, with the switches at w 2, l 0.13 and the pairs and mirrors at w 2, l 0.5. `lib/pip/kit_ihp.tcl` maps SKY130's local interconnect onto metal 1, because SG13G2 contacts land on metal 1, and asks the kit's generators for fets without gate-pad contacts or source and drain vias, since the primitives draw their own gate bars and straps. The SG13G2 cells pass the kit's KLayout DRC deck (`signoff run signoff/frontend_ihp.toml`).
+On SG13G2 the signed-off cells are the same thirteen primitive cells and the mixer cores `mixcore_s1` and `mixcore_s5` (`doc/mixcore_ihp.md`) under `build/ihp`, with the switches at w 2, l 0.13 and the pairs and mirrors at w 2, l 0.5. `lib/pip/kit_ihp.tcl` maps SKY130's local interconnect onto metal 1, because SG13G2 contacts land on metal 1, and asks the kit's generators for fets without gate-pad contacts or source and drain vias, since the primitives draw their own gate bars and straps. The SG13G2 cells pass the kit's KLayout DRC deck (`signoff run signoff/frontend_ihp.toml`) and the project's wide-metal space check (`make wide KIT=ihp`), which stands in for the rules M1.e, M1.f, Mn.e and Mn.f that the deck does not report between two wide lines (Known issues below).
 
 `make signoff KIT=sky130 SIZE=min|max` passes the cell that the largest-size rows hold to the sign-off (`mixcore_s1` or `mixcore_s5`). The benches still name `mixcore_s5` in their decks, so no bench reads it yet; CI runs the default, `SIZE=max`.
 
@@ -99,3 +100,9 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 | `lo8_power` (no row) | the extracted `lo8` at each corner's own VDD, 1.6 GHz, 20 fF on every output | power_mw from VDD, clock_mw from the clock sources, total_mw |
 | `lo8_schematic` (no row, `bash benches/lo8.sh` with a mode) | the schematic `lo8` with ideal differential clock sources and 20 fF on every output | LO edges at VDD/2 and 0.4 V, stage settling slack, supply current, clock pin capacitance; the driver finds the maximum clock and runs the reset release sweep, the starts without reset and the 48 % and 52 % duty runs (`doc/lo8_sky130.md`) |
 
+
+## Known issues
+
+| Name | What | Stands in |
+|---|---|---|
+| frontend_ihp:drc M1.e, M1.f, M2.e to M5.e, M2.f to M5.f | The kit's KLayout deck, which `signoff run` runs for SG13G2 DRC, reports no violation of these wide-metal space rules between two lines that are both wide, because each wide line shields itself in the deck's separation check (`doc/wide_space_check.md`, Why the project checks this itself). | `make wide KIT=ihp`, which CI runs; it passes all 15 SG13G2 cells |
