@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-# Checks the SG13G2 rules on the space beside wide metal (M1.e, M1.f, Mn.e and Mn.f) on drawn layouts.
-#
-# The kit's KLayout deck, as signoff runs it, checks these rules as a separation between each
-# metal and its own wide part. Where both lines are wide, each line's edge lies on both layers and
-# shields the pair, and the deck reports nothing (doc/wide_space_check.md). This check measures the
-# same rule without shielding: any edge of the metal against any edge of a line wider than the
-# rule's width, with the two edges facing over a projected run longer than the rule's run.
+# Checks the space beside wide metal on SG13G2 layouts (M1.e, M1.f, Mn.e and Mn.f).
 import argparse
 import os
 import sys
@@ -68,6 +62,8 @@ def check_cell(path, rules):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
+        # Unshielded, because a wide line lies on both layers and its own edge would shield every
+        # gap to another wide line, as in the kit's deck (doc/wide_space_check.md)
         pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Region.Projection, None,
                                        int(round(run / dbu)) + 1, None, False)
         # The check sees each gap between two wide lines from both sides: one entry a gap.

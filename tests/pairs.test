@@ -93,11 +93,9 @@ test mirror-7 {1:4: the diode in the middle, four outputs, dummies wholly on VSS
     nets_of [pip::mirror_devices 4 2.5 0.5 2]
 } {{XO1 OUT IN VSS VSS} {XO2 OUT IN VSS VSS} {XI IN IN VSS VSS} {XO3 OUT IN VSS VSS} {XO4 OUT IN VSS VSS} {XDL VSS VSS VSS VSS} {XDR VSS VSS VSS VSS}}
 
-# DRAWN IN MAGIC
-
 # STRAP BANDS
 
-# Edges and gaps of the bands, top to bottom, as {y1 y2} then each gap below a band.
+# The gap below each band but the last, top to bottom.
 proc band_gaps {bands} {
     set gaps {}
     set below ""
@@ -111,10 +109,10 @@ proc band_gaps {bands} {
     return $gaps
 }
 
-# By hand on SG13G2 (inset 0.11, strap_gap 0.22, m2_wide 0.3, m2_wide_s 0.24, grid 0.005): at
-# w 2 three bands with 0.22 um gaps would be (1.78 - 0.44) / 3 = 0.447 um, wider than 0.3 um,
-# so the gaps grow to 0.24 um and the bands are (1.78 - 0.48) / 3 = 0.433 um, 0.43 um on the
-# grid, centred: 0.455 to 0.885, -0.215 to 0.215 and -0.885 to -0.455.
+# Hand calculation on SG13G2 (inset 0.11, strap_gap 0.22, m2_wide 0.3, m2_wide_s 0.24, grid
+# 0.005): at w 2 three bands with 0.22 um gaps would be (1.78 - 0.44) / 3 = 0.447 um, wider than
+# 0.3 um, so the gaps grow to 0.24 um and the bands are (1.78 - 0.48) / 3 = 0.433 um, 0.43 um on
+# the grid, centred: 0.455 to 0.885, -0.215 to 0.215 and -0.885 to -0.455.
 test bands-1 {SG13G2: three wide bands at w 2 keep 0.24 um between them} -body {
     pip::use_kit ihp
     set bands [pip::strap_bands {DA S DB} 2]
@@ -147,7 +145,7 @@ test bands-4 {SG13G2: the two mirror bands at w 2 keep 0.24 um} -body {
     pip::use_kit sky130
 } -result {0.240}
 
-test bands-5 {SKY130: bands under 3 um keep the 0.2 um strap gap, as drawn before} {
+test bands-5 {SKY130: bands under 3 um keep the 0.2 um strap gap} {
     set bands [pip::strap_bands {DA S DB} 2.5]
     list $bands [band_gaps $bands]
 } {{DA {0.515 1.150} S {-0.315 0.315} DB {-1.150 -0.515}} {0.200 0.200}}
@@ -155,6 +153,8 @@ test bands-5 {SKY130: bands under 3 um keep the 0.2 um strap gap, as drawn befor
 test bands-6 {SKY130: bands wider than 3 um keep 0.28 um (met2.3b)} {
     band_gaps [pip::strap_bands {DA S DB} 11]
 } {0.280 0.280}
+
+# DRAWN IN MAGIC
 
 test drawn-1 {both primitives write their views and the netlist that drew them} -setup {
     set out [makeDirectory pairs1_out]

@@ -105,4 +105,4 @@ Benches are plain ngspice decks that signoff runs on the extracted cells at ever
 
 | Name | What | Stands in |
 |---|---|---|
-| frontend_ihp:drc M1.e, M1.f, M2.e to M5.e, M2.f to M5.f | The kit's KLayout deck, which `signoff run` runs for SG13G2 DRC, reports no violation of these wide-metal space rules between two lines that are both wide, because each wide line shields itself in the deck's separation check (`doc/wide_space_check.md`, Why the project checks this itself). | `make wide KIT=ihp`, which CI runs; it passes all 15 SG13G2 cells |
+| frontend_ihp:drc M1.e, M1.f, M2.e to M5.e, M2.f to M5.f | The kit's KLayout deck, which `signoff run` runs for SG13G2 DRC, reports no violation of these wide-metal space rules between two lines that are both wide, because each wide line shields itself in the deck's separation check (`doc/wide_space_check.md`, Why the project checks this itself). | `make wide KIT=ihp`, which CI runs; it passed all 15 SG13G2 cells in the CI run of commit ec01d0b |

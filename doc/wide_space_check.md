@@ -9,8 +9,8 @@ SG13G2 asks for more space beside wide metal than between narrow lines. Metals 2
 The kit's deck checks each of these rules as a separation between the metal and its own wide part (`sized` down and up by half the width). Both layers then hold every wide line, so where both lines of a gap are wide, each line's edge lies on both layers and shields the pair, and the deck reports nothing. What was seen:
 
 - In the CI run of commit df96e29, `signoff run signoff/frontend_ihp.toml` passed DRC on `pip_cc_pair_*` and `pip_mirror_1to4`, whose metal 2 strap bands, 0.445 to 0.78 um wide, lay 0.22 um apart over runs of 3.7 to 12.5 um. The sign-off runs the kit's `ihp-sg13g2.drc` with its full rule set, and its log (`build/signoff/frontend_ihp/drc/back.log`) shows M2.e executed.
-- The deck's own `run_drc.py`, with every rule but density, found no error on `pip_cc_pair_abab_u2` as built then, in deep and in flat mode.
-- A KLayout DRC script with the deck's M2.e on that cell found 0 pairs as the deck writes it, 4 with the separation made `transparent` (two gaps, each seen from both sides) and 2 with a plain space check over the same run.
+- The deck's own `run_drc.py`, with every rule but density, found no error on `pip_cc_pair_abab_u2` as built from df96e29, in deep and in flat mode (runs of 2026-12-24).
+- A KLayout DRC script with the deck's M2.e on that cell found 0 pairs as the deck writes it, 4 with the separation made `transparent` (two gaps, each seen from both sides) and 2 with a plain space check over the same run (a run of 2026-12-24; the script is not kept).
 
 The sign-off command runs the kit's deck as given, so a miss of the deck is a miss of the sign-off. This check stands in for those four rules until the deck reports them.
 
