@@ -63,28 +63,28 @@ def check_cell(path, rules):
         if wide.is_empty():
             continue
         # Unshielded, because a wide line lies on both layers and its own edge would shield every
-        # gap to another wide line, as in the kit's deck (doc/wide_space_check.md)
-        pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Region.Projection, None,
+        # gap to another wide line, as in the kit's deck (doc/wide_space_check.md). Pairs out to
+        # ten times the space also give the closest figure of a passing cell.
+        pairs = metal.separation_check(wide, int(round(10 * space / dbu)), False, db.Region.Projection, None,
                                        int(round(run / dbu)) + 1, None, False)
-        # The check sees each gap between two wide lines from both sides: one entry a gap.
+
+        # one entry a gap, which the check sees from both sides between two wide lines
         found = {}
         for pair_found in pairs.each():
             box = pair_found.bbox()
             found.setdefault((box.left, box.bottom, box.right, box.top), pair_found)
         for pair_found in sorted(found.values(), key=lambda p: (p.distance(), p.bbox().left, p.bbox().bottom)):
-            box = pair_found.bbox()
-            x, y = (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu
-            problems.append((pair_found.distance() * dbu,
-                             f"{name}: {pair_found.distance() * dbu:.3f} um, less than {space:.2f} um, at "
-                             f"({x:.4f}, {y:.4f}) over a run of "
-                             f"{run_of(pair_found) * dbu:.3f} um beside metal wider than {width:.2f} um"))
-        # The closest that any rule comes to its space, within ten times that space
-        near = metal.separation_check(wide, int(round(10 * space / dbu)), False, db.Region.Projection, None,
-                                      int(round(run / dbu)) + 1, None, False)
-        for pair_found in near.each():
             distance = pair_found.distance() * dbu
             if least is None or distance - space < least[0] - least[2]:
                 least = (distance, name, space)
+            if pair_found.distance() >= int(round(space / dbu)):
+                continue
+            box = pair_found.bbox()
+            x, y = (box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu
+            problems.append((distance,
+                             f"{name}: {distance:.3f} um, less than {space:.2f} um, at "
+                             f"({x:.4f}, {y:.4f}) over a run of "
+                             f"{run_of(pair_found) * dbu:.3f} um beside metal wider than {width:.2f} um"))
     if drawn == 0:
         raise Broken(f"no metal on any layer that the rules name in {path}")
     problems.sort(key=lambda item: item[0])
